@@ -13,8 +13,12 @@ NETLIST := build/netlist/fdota.spice
 BENCHES := build/benches/tb_dc.spice build/benches/tb_diffloop.spice
 GDS := build/layout/fdota.gds
 
+# Device tables, as the statement of work types the command
+CHAR_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
+CHAR_ARGS := -L {0.5 1 2} -corners {tt ss ff sf fs} -temp {-40 27 125}
+
 # Every target that shares its name with a folder must stay phony.
-.PHONY: all setup netlist layout signoff unit test clean
+.PHONY: all setup netlist layout char plots signoff unit test clean
 
 all: netlist layout
 
@@ -43,6 +47,17 @@ $(GDS): layout/fdota.tcl $(wildcard layout/*.tcl) $(NETLIST)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fdota.tcl < /dev/null
 	@test -s $@
 
+# Build every table and its plots, and print the wall time
+char:
+	@start=$$(date +%s); status=0; \
+	bin/nunsize char -device {$(CHAR_DEVICES)} $(CHAR_ARGS) -plot || status=$$?; \
+	echo "make char: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
+	exit $$status
+
+# Copy the plots of a fresh char run into doc
+plots: char
+	$(foreach device,$(CHAR_DEVICES),cp build/char/plot/$(device).png doc/char_$(device).png;)
+
 # Print the wall time of the sign-off run, and keep its exit status
 signoff: netlist layout
 	@start=$$(date +%s); status=0; \
@@ -50,10 +65,10 @@ signoff: netlist layout
 	echo "signoff run: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
 	exit $$status
 
-unit: netlist
+unit: netlist char
 	tclsh tests/all.tcl
 
-test: setup netlist layout unit signoff
+test: setup netlist layout char unit signoff
 
 clean:
 	rm -rf build

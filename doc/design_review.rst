@@ -83,7 +83,7 @@ Findings
      - Wrong tables, sizes and headroom.
      - The table deck has one instance for each L (or uses ``alterparam`` with ``reset``).
      - table spot check at every L
-     - open
+     - covered (``nunsize char`` places one instance for each L. The unit tests char-6.1 to char-6.4 hold the tables of ``make char`` against a separate ngspice deck at every L of both devices, and char-7.4 plants a deck that alters L and shows that the spot check fails on it)
    * - DR12
      - Halving Cc doubles the slew rate of each output, so the slew row can never catch cc_halved. A fault entry that catches nothing fails sign-off.
      - Breaks the flow if the fault expects the slew row.
