@@ -18,7 +18,7 @@ CHAR_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CHAR_ARGS := -L {0.5 1 2} -corners {tt ss ff sf fs} -temp {-40 27 125}
 
 # Every target that shares its name with a folder must stay phony.
-.PHONY: all setup netlist layout char plots signoff unit test clean
+.PHONY: all setup netlist layout char plots model-load signoff unit test clean
 
 all: netlist layout
 
@@ -57,6 +57,20 @@ char:
 # Copy the plots of a fresh char run into doc
 plots: char
 	$(foreach device,$(CHAR_DEVICES),cp build/char/plot/$(device).png doc/char_$(device).png;)
+
+# Time one load of section tt by .lib and by including its files, three times each
+LOAD_DIR := build/model-load
+LOAD_CIRCUIT := vg g 0 1.2\nvd d 0 1.65\nx1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=10 nf=2\n.control\nop\nprint -i(vd)\nquit\n.endc\n.end\n
+model-load:
+	@mkdir -p $(LOAD_DIR)
+	echo 'lappend auto_path lib; package require nunsize; puts -nonewline [nunsize::kit::corner_models tt]' \
+		| tclsh > $(LOAD_DIR)/tt.spice
+	printf 'load by .lib\n.lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt\n$(LOAD_CIRCUIT)' > $(LOAD_DIR)/lib.spice
+	printf 'load by include\n.include tt.spice\n$(LOAD_CIRCUIT)' > $(LOAD_DIR)/include.spice
+	@cd $(LOAD_DIR) && for run in 1 2 3; do for deck in lib include; do \
+		start=$$(date +%s%N); ngspice -b $$deck.spice > $$deck.out 2>&1 || exit 1; \
+		echo "model load by $$deck: $$(( ($$(date +%s%N) - start) / 1000000 )) ms wall, $$(grep -o 'i(vd) = .*' $$deck.out)"; \
+	done; done
 
 # Print the wall time of the sign-off run, and keep its exit status
 signoff: netlist layout

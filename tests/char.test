@@ -121,12 +121,12 @@ proc snapshot {folder} {
     return $result
 }
 
-# Copy the command into a folder, patched by a case when one is named
-proc patched_copy {name {case ""}} {
+# Copy the command into a folder, patched by each case named, in order
+proc patched_copy {name args} {
     global root cases
     set folder [makeDirectory copy-$name]
     file copy -force [file join $root bin] [file join $root lib] $folder
-    if {$case ne ""} {
+    foreach case $args {
         set patchFile [file join $cases $case]
         if {[catch {exec patch -d $folder -p0 --batch --forward --fuzz=0 --no-backup-if-mismatch \
                 --silent -i $patchFile 2>@1} message]} {
@@ -274,7 +274,7 @@ test char-2.8 {an empty list is refused, for each list option} -body {
 test char-2.9 {a temperature that is not a number is refused} -body {
     lassign [must_fail [list char -device nfet_g5v0d10v5 -L 1 -corners tt -temp {27 hot} -j 1 -tables $small]] \
         failed lines held errors
-    list $failed $lines $held [string match "*temperature value 'hot' is not a number*" $errors]
+    list $failed $lines $held [string match "*temperature value 'hot' is not a finite number*" $errors]
 } -result {1 1 1 1}
 
 test char-2.10 {an L listed twice is refused} -body {
@@ -322,6 +322,56 @@ test char-2.16 {one corner failing writes no table of the other corners} -body {
         status output errors
     list [expr {$status != 0}] [glob -nocomplain -directory $folder */*.tsv]
 } -result {1 {}}
+
+test char-2.17 {an error line in capitals, indented, fails the run} -body {
+    lassign [must_fail [list char -device nfet_g5v0d10v5 -L 1 -corners tt -temp 27 -j 1 -tables $small] \
+        [list PATH [path_without_ngspice [stand_in ngspice_error_upper.sh]] REAL_NGSPICE [auto_execok ngspice]]] \
+        failed lines held errors
+    list $failed $lines $held [string match "*ngspice reported: ERROR: stand-in failure*" $errors]
+} -result {1 1 1 1}
+
+test char-2.18 {a move that fails puts every earlier table back} -body {
+    global small
+    set folder [makeDirectory move-fails]
+    file copy [file join $small nfet_g5v0d10v5] $folder
+    set before [snapshot $folder]
+    write_text [file join $folder pfet_g5v0d10v5] "a file where the folder of the pfet tables must go\n"
+    lassign [run [list char -device {nfet_g5v0d10v5 pfet_g5v0d10v5} -L 1 -corners tt -temp 27 -j 2 \
+        -tables $folder]] status output errors
+    list $status [llength [split $errors \n]] [string match "*every earlier table was put back*" $errors] \
+        [expr {[snapshot $folder] eq $before}]
+} -result {1 1 1 1}
+
+test char-2.19 {a table replaced by one with fewer L or temperatures is named} -body {
+    global small
+    set folder [makeDirectory replaced]
+    file copy [file join $small nfet_g5v0d10v5] $folder
+    lassign [run [list char -device nfet_g5v0d10v5 -L 2 -corners tt -temp 27 -j 1 -tables $folder]] status output
+    list $status [string match "*wrote */tt.tsv (the table it replaced also held L 1)*" $output]
+} -result {0 1}
+
+test char-2.20 {-plot without the tables it draws is refused before any run} -body {
+    lassign [must_fail [list char -device nfet_g5v0d10v5 -L 1 -corners tt -temp 27 -j 1 -plot -tables $small]] \
+        failed lines held errors
+    list $failed $lines $held [string match "*-plot needs the ss table of nfet_g5v0d10v5*" $errors]
+} -result {1 1 1 1}
+
+test char-2.21 {a tables path that is a file is refused in one line} -body {
+    set path [makeFile "not a folder" tables-file]
+    lassign [run [list char -device nfet_g5v0d10v5 -L 1 -corners tt -temp 27 -j 1 -tables $path]] \
+        status output errors
+    list $status [llength [split $errors \n]] [string match "*cannot write run folders under*" $errors]
+} -result {1 1 1}
+
+test char-2.22 {a PDK path with a space in it works} -body {
+    set pdkRoot [makeDirectory "pdk root"]
+    file link -symbolic [file join $pdkRoot sky130A] [file join \
+        [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A]
+    set folder [makeDirectory space-tables]
+    lassign [run [list char -device nfet_g5v0d10v5 -L 1 -corners tt -temp 27 -j 1 -tables $folder] \
+        [list PDK_ROOT $pdkRoot PDK sky130A]] status
+    list $status [file isfile [file join $folder nfet_g5v0d10v5 tt.tsv]]
+} -result {0 1}
 
 # Tables of make char
 
@@ -377,24 +427,24 @@ test char-4.2 {lookup of the pfet takes magnitudes} -body {
         [expr {[dict get $values id_w] > 0}]
 } -result {0 1 1 1}
 
-# Return the gm/ID at the top and the bottom of a grid sweep's design branch
+# Return the gm/ID at the usable top and at the bottom of a grid sweep's branch
 proc branch_ends {device corner temp length vds vsb} {
     global tables
     set table [nunsize::table::load $tables $device $corner]
     set rows [nunsize::table::curve $table [nunsize::table::exact $table temp $temp C] \
         [nunsize::table::exact $table L $length um] [nunsize::table::exact $table vsb $vsb V] \
         [nunsize::table::exact $table vds $vds V]]
-    return [list [lindex $rows [nunsize::table::branch_start $rows] 2] [lindex $rows end 2]]
+    return [list [lindex $rows [nunsize::table::usable_start $rows] 2] [lindex $rows end 2]]
 }
 
-test char-4.3 {gm/ID just inside and just outside the top of the branch} -body {
+test char-4.3 {gm/ID just inside and just outside the usable top of the branch} -body {
     built nfet_g5v0d10v5 ss
     lassign [branch_ends nfet_g5v0d10v5 ss 125 2 1.65 0] top bottom
     set results {}
     foreach factor {0.999 1.001} {
         lassign [run [list lookup -device nfet_g5v0d10v5 -L 2 -corner ss -temp 125 -vds 1.65 -vsb 0 \
             -gmid [expr {$top * $factor}]]] status output errors
-        lappend results $status [string match "*is above the largest*" $errors]
+        lappend results $status [string match "*the largest at which gm/ID still sets the current*" $errors]
     }
     set results
 } -result {0 0 2 1}
@@ -452,7 +502,7 @@ test char-4.8 {a missing table names the char command that makes it} -body {
 test char-4.9 {a number option that is not a number is refused} -body {
     lassign [run [list lookup -device nfet_g5v0d10v5 -L 1 -corner tt -temp 27 -vds high -vsb 0 -gmid 8]] \
         status output errors
-    list $status [string match "*-vds 'high' is not a number*" $errors]
+    list $status [string match "*-vds 'high' is not a finite number*" $errors]
 } -result {2 1}
 
 # Write a damaged copy of the small table into a folder of its own
@@ -481,6 +531,42 @@ test char-4.10 {a garbled row, a cut table, a lost grid line and a wrong column 
     }
     set results
 } -result {row 1 1 cut 1 1 grid 1 1 column 1 1}
+
+test char-4.11 {an infinite or undefined number is refused} -body {
+    set results {}
+    foreach {name value} {-L Inf -L -Inf -temp Inf -vds NaN -gmid NaN} {
+        set arguments [dict create -device nfet_g5v0d10v5 -L 1 -corner tt -temp 27 -vds 1 -vsb 0 -gmid 8]
+        dict set arguments $name $value
+        lassign [run [list lookup {*}$arguments]] status output errors
+        lappend results $status [string match "*$name '$value' is not a finite number*" $errors]
+    }
+    set results
+} -result {2 1 2 1 2 1 2 1 2 1}
+
+test char-4.12 {a gm/ID on the weak-inversion plateau is refused} -body {
+    built nfet_g5v0d10v5 tt
+    lassign [run [list lookup -device nfet_g5v0d10v5 -L 0.5 -corner tt -temp -40 -vds 0.6 -vsb 0 -gmid 22.9]] \
+        status output errors
+    list $status [string match "*the largest at which gm/ID still sets the current*" $errors]
+} -result {2 1}
+
+test char-4.13 {a shifted VGS, two rows swapped, a negative current and an overflow each fail} -body {
+    set results {}
+    foreach {name edit} {
+        vgs      {lreplace $lines 5000 5000 [join [lreplace [split [lindex $lines 5000] \t] 4 4 0.5] \t]}
+        swapped  {lreplace $lines 5000 5001 [lindex $lines 5001] [lindex $lines 5000]}
+        negative {lreplace $lines 5000 5000 [join [lreplace [split [lindex $lines 5000] \t] 5 5 -1e-3] \t]}
+        overflow {lreplace $lines 5000 5000 [join [lreplace [split [lindex $lines 5000] \t] 7 7 1e400] \t]}
+    } {
+        set folder [damaged $name $edit]
+        set keys [lrange [split [lindex [split [read_text [file join $folder nfet_g5v0d10v5 tt.tsv]] \n] 5000] \t] 2 3]
+        lassign $keys vsb vds
+        lassign [run [list lookup -device nfet_g5v0d10v5 -L 1 -corner tt -temp 27 -vds $vds -vsb $vsb -gmid 10 \
+            -tables $folder]] status output errors
+        lappend results $name $status [string match "*garbled row*" $errors]
+    }
+    set results
+} -result {vgs 1 1 swapped 1 1 negative 1 1 overflow 1 1}
 
 # Comparison of the spot check
 
@@ -543,46 +629,79 @@ test char-6.5 {the gm/ID column agrees with the slope of ln(id_w) in weak invers
     set results
 } -result {1 1 1}
 
-# Planted bugs: each is a patch of the command's copy, and the spot check must not pass
+# Points between grid lines found by a probe: near the usable top, in deep triode,
+# and at high VSB. The cases that miss the limit are listed in tests/misses.
 
-foreach {number case device lengths corner temp vds vsb gmid} {
+foreach {number device corner temp vds vsb gmid} {
+    1 nfet_g5v0d10v5 sf -40 1.4   1.7   25.4
+    2 nfet_g5v0d10v5 tt 27  0.075 0.625 8
+    3 pfet_g5v0d10v5 tt 27  0.07  0     18
+    4 pfet_g5v0d10v5 ss 125 0.45  1.9   5
+} {
+    test char-8.$number "spot check between grid lines: $device at $corner, $temp C, vds $vds, vsb $vsb, gm/ID $gmid" -body {
+        built $device $corner
+        lassign [run [list spot -device $device -corner $corner -temp $temp -vds $vds -vsb $vsb -gmid $gmid]] \
+            status output
+        puts $output
+        list $status [lindex [spot_verdict $output] 0]
+    } -result {0 PASS}
+}
+
+# Planted bugs: each is a patch of the command's copy; char writes the tables and
+# the spot check must fail on them
+
+foreach {number patches device lengths corner temp vds vsb gmid} {
     1 char_width_half.patch      nfet_g5v0d10v5 {1}     tt 27  1.65 0   12
     2 char_vds_vsb_swapped.patch nfet_g5v0d10v5 {1}     tt 27  1    0.5 12
     3 char_wrong_corner.patch    pfet_g5v0d10v5 {1}     ss 125 1.65 0   12
-    4 char_alter_length.patch    pfet_g5v0d10v5 {0.5 2} tt 27  1.65 0   12
+    4 {char_alter_length.patch char_ignore_errors.patch} pfet_g5v0d10v5 {0.5 2} tt 27 1.65 0 12
 } {
-    test char-7.$number "the spot check catches $case" -body {
-        set program [patched_copy [file rootname $case] $case]
-        set folder [makeDirectory tables-[file rootname $case]]
+    test char-7.$number "the spot check catches $patches" -body {
+        set name [file rootname [lindex $patches 0]]
+        set program [patched_copy $name {*}$patches]
+        set folder [makeDirectory tables-$name]
         lassign [run [list char -device $device -L $lengths -corners $corner -temp $temp -j 1 -tables $folder] \
             {} $program] charStatus
-        if {$charStatus != 0} {
-            set verdict "char failed"
-        } else {
-            lassign [run [list spot -device $device -corner $corner -temp $temp -vds $vds -vsb $vsb -gmid $gmid \
-                -tables $folder] {} $program] status output
-            puts $output
-            set verdict [lindex [spot_verdict $output] 0]
-            if {$status != 0 && $verdict eq "none"} {
-                set verdict "spot failed"
-            }
-        }
-        expr {$verdict ne "PASS"}
-    } -result 1
+        lassign [run [list spot -device $device -corner $corner -temp $temp -vds $vds -vsb $vsb -gmid $gmid \
+            -tables $folder] {} $program] status output
+        puts $output
+        list $charStatus $status [lindex [spot_verdict $output] 0]
+    } -result {0 1 FAIL}
 }
 
-test char-7.5 {the unpatched copy passes the same spot check, so each planted bug is what fails} -body {
+test char-7.5 {a deck that alters L is refused on ngspice's own Error line} -body {
+    set program [patched_copy alter-only char_alter_length.patch]
+    set folder [makeDirectory tables-alter-only]
+    lassign [run [list char -device pfet_g5v0d10v5 -L {0.5 2} -corners tt -temp 27 -j 1 -tables $folder] \
+        {} $program] status output errors
+    list $status [string match "*ngspice reported: Error: no model available*" $errors] \
+        [glob -nocomplain -directory $folder */*.tsv]
+} -result {1 1 {}}
+
+test char-7.6 {the unpatched copy passes the same spot checks, so each planted bug is what fails} -body {
     set program [patched_copy unpatched]
     set folder [makeDirectory tables-unpatched]
-    lassign [run [list char -device pfet_g5v0d10v5 -L {0.5 2} -corners {tt ss} -temp {27 125} -j 2 \
-        -tables $folder] {} $program] charStatus
+    set statuses {}
+    foreach {device lengths corners temps} {
+        nfet_g5v0d10v5 {1}       {tt}    {27}
+        pfet_g5v0d10v5 {0.5 1 2} {tt ss} {27 125}
+    } {
+        lassign [run [list char -device $device -L $lengths -corners $corners -temp $temps -j 2 \
+            -tables $folder] {} $program] status
+        lappend statuses $status
+    }
     set verdicts {}
-    foreach {corner temp vds vsb} {tt 27 1.65 0 ss 125 1.65 0} {
-        lassign [run [list spot -device pfet_g5v0d10v5 -corner $corner -temp $temp -vds $vds -vsb $vsb -gmid 12 \
-            -tables $folder] {} $program] status output
+    foreach {device lengths corner temp vds vsb} {
+        nfet_g5v0d10v5 {1}     tt 27  1.65 0
+        nfet_g5v0d10v5 {1}     tt 27  1    0.5
+        pfet_g5v0d10v5 {1}     ss 125 1.65 0
+        pfet_g5v0d10v5 {0.5 2} tt 27  1.65 0
+    } {
+        lassign [run [list spot -device $device -corner $corner -temp $temp -vds $vds -vsb $vsb -gmid 12 \
+            -L $lengths -tables $folder] {} $program] status output
         lappend verdicts [lindex [spot_verdict $output] 0]
     }
-    list $charStatus $verdicts
-} -result {0 {PASS PASS}}
+    list $statuses $verdicts
+} -result {{0 0} {PASS PASS PASS PASS}}
 
 cleanupTests

@@ -49,8 +49,8 @@ proc nunsize::char::list_option {name value check} {
 }
 
 proc nunsize::char::check_number {name low high unit item} {
-    if {![string is double -strict $item]} {
-        nunsize::usage "char: $name value '$item' is not a number"
+    if {![nunsize::finite $item]} {
+        nunsize::usage "char: $name value '$item' is not a finite number"
     }
     if {$item < $low || $item > $high} {
         nunsize::usage "char: $name value $item $unit is outside $low to $high $unit"
@@ -221,20 +221,18 @@ proc nunsize::char::read_output {path blockCount} {
     variable figures
     set vgs [vgs_grid]
     set rowCount [llength $vgs]
-    set columnCount [dict size $figures]
+    set fieldCount [expr {[dict size $figures] + 1}]
     if {![file isfile $path]} {
         nunsize::fail "ngspice wrote no [file tail $path] in [file dirname $path]"
     }
     set channel [open $path r]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
-
     if {[llength $lines] != $blockCount * $rowCount} {
         nunsize::fail "$path: [llength $lines] rows, expected $blockCount blocks of $rowCount"
     }
 
     # Check each row: the sweep value, then exactly the figures, every one a finite number
-    set fieldCount [expr {$columnCount + 1}]
     set blocks {}
     set rows {}
     set lineNumber 0
@@ -321,10 +319,10 @@ proc nunsize::char::collect {key channel} {
     set state(changed) 1
 }
 
-# Return the first Error line of a log, or ""
+# Return the first error line of a log, or ""
 proc nunsize::char::error_line {log} {
     foreach line [split $log \n] {
-        if {[regexp {^(Error|.*[Ff]atal)} $line]} {
+        if {[regexp -nocase {^\s*error\M|fatal} $line]} {
             return [string trim $line]
         }
     }
@@ -393,6 +391,60 @@ proc nunsize::char::run_jobs {jobs workers version} {
     return $failures
 }
 
+# Move every new table into place, or none: a table that was there is kept aside
+# until all have moved, and put back when one move fails
+proc nunsize::char::install {jobs tables runRoot} {
+    set steps {}
+    try {
+        foreach job $jobs {
+            set target [file join $tables [dict get $job device] [dict get $job corner].tsv]
+            set kept [file join $runRoot [dict get $job device]-[dict get $job corner].kept]
+            file mkdir [file dirname $target]
+            set note ""
+            if {[file exists $target]} {
+                set note [replaced_grid $target $job]
+                file rename -force $target $kept
+                lappend steps [list kept $target $kept]
+            }
+            file rename [file join [dict get $job folder] table.tsv] $target
+            lappend steps [list moved $target]
+            puts "char: wrote $target$note"
+        }
+    } trap {POSIX} {message} {
+        foreach step [lreverse $steps] {
+            lassign $step action target kept
+            if {$action eq "moved"} {
+                file delete -force $target
+            } else {
+                file rename -force $kept $target
+            }
+        }
+        nunsize::fail "char: cannot move the tables into $tables ($message); every earlier table\
+            was put back and no new one was kept"
+    }
+}
+
+# Return a note naming the L and temperatures of an old table that a new one drops
+proc nunsize::char::replaced_grid {path job} {
+    set dropped {}
+    if {[catch {open $path r} channel]} {
+        return ""
+    }
+    set header [read $channel 4096]
+    close $channel
+    foreach {name key} {L lengths temp temps} {
+        if {[regexp -line "^# grid $name (.*)\$" $header -> values]} {
+            set lost [lmap value $values {
+                expr {[lsearch -real [dict get $job $key] $value] < 0 ? $value : [continue]}
+            }]
+            if {[llength $lost] > 0} {
+                lappend dropped "$name [join $lost { }]"
+            }
+        }
+    }
+    return [expr {[llength $dropped] > 0 ? " (the table it replaced also held [join $dropped {, }])" : ""}]
+}
+
 # Build the tables of a command line; every table lands only when every run worked
 proc nunsize::char::command {options} {
     set arguments [arguments $options]
@@ -401,31 +453,37 @@ proc nunsize::char::command {options} {
         set workers [core_count]
     }
 
-    # Check the kit, the corners and ngspice before any run
-    set sections [nunsize::kit::sections [nunsize::kit::library_path]]
+    # Check the kit, the corners, ngspice and the plotter before any run
     set models [dict create]
     foreach corner $corners {
         dict set models $corner [nunsize::kit::corner_models $corner]
     }
     set version [nunsize::kit::ngspice_version]
+    if {$plot} {
+        nunsize::plot::check $devices $corners $tables
+    }
 
     # Write one run folder for each device and corner
-    file mkdir $tables
     set runRoot [file join $tables .run-[pid]]
-    file delete -force $runRoot
     set jobs {}
-    foreach device $devices {
-        foreach corner $corners {
-            set key $device/$corner
-            set folder [file join $runRoot $device-$corner]
-            file mkdir $folder
-            write_file [file join $folder .spiceinit] \
-                "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-            write_file [file join $folder models.spice] [dict get $models $corner]
-            write_file [file join $folder deck.spice] [deck $device $corner $lengths $temps]
-            lappend jobs [dict create key $key folder $folder device $device corner $corner \
-                lengths $lengths temps $temps]
+    try {
+        file mkdir $tables
+        file delete -force $runRoot
+        foreach device $devices {
+            foreach corner $corners {
+                set key $device/$corner
+                set folder [file join $runRoot $device-$corner]
+                file mkdir $folder
+                write_file [file join $folder .spiceinit] \
+                    "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+                write_file [file join $folder models.spice] [dict get $models $corner]
+                write_file [file join $folder deck.spice] [deck $device $corner $lengths $temps]
+                lappend jobs [dict create key $key folder $folder device $device corner $corner \
+                    lengths $lengths temps $temps]
+            }
         }
+    } trap {POSIX} {message} {
+        nunsize::fail "char: cannot write run folders under $tables: $message"
     }
 
     puts "char: [llength $jobs] runs on $workers workers, run folders in $runRoot"
@@ -436,13 +494,7 @@ proc nunsize::char::command {options} {
         nunsize::fail "char: [lindex $failures 0]$more; no table was written"
     }
 
-    # Move every table into place
-    foreach job $jobs {
-        set target [file join $tables [dict get $job device] [dict get $job corner].tsv]
-        file mkdir [file dirname $target]
-        file rename -force [file join [dict get $job folder] table.tsv] $target
-        puts "char: wrote $target"
-    }
+    install $jobs $tables $runRoot
     file delete -force $runRoot
 
     if {$plot} {

@@ -27,6 +27,22 @@ proc nunsize::usage {message} {
     fail $message 2
 }
 
+# Return 1 for a finite number, 0 for anything else (Inf and NaN included)
+proc nunsize::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {![catch {expr {abs($value) < 1e300}} result] && $result}]
+}
+
+# Return a folder for scratch runs outside the checkout
+proc nunsize::scratch_root {} {
+    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+        return $::env(TMPDIR)
+    }
+    return /tmp
+}
+
 proc nunsize::help_text {} {
     variable subcommands
     variable about

@@ -104,7 +104,7 @@ proc nunsize::kit::corner_models {corner} {
             if {![file isfile $file]} {
                 nunsize::fail "section $corner of [file tail $path] includes $file, which is missing"
             }
-            set line ".include $file"
+            set line ".include \"$file\""
         }
         lappend lines $line
     }

@@ -22,6 +22,21 @@ proc nunsize::plot::write_sweep {path rows} {
     nunsize::char::write_file $path [join $lines \n]\n
 }
 
+# Check before any run that the plots can be drawn: gnuplot is there, and each
+# plotted corner is made by this run or has a table already
+proc nunsize::plot::check {devices corners tables} {
+    if {[auto_execok gnuplot] eq ""} {
+        nunsize::fail "plot: gnuplot not found on PATH (Debian package gnuplot-nox)"
+    }
+    foreach device $devices {
+        foreach {corner dash} $nunsize::plot::corners {
+            if {$corner ni $corners && ![file isfile [file join $tables $device $corner.tsv]]} {
+                nunsize::usage "plot: -plot needs the $corner table of $device; add $corner to -corners"
+            }
+        }
+    }
+}
+
 # Draw one PNG for each device from its tt, ss and ff tables
 proc nunsize::plot::draw {devices tables} {
     variable temp

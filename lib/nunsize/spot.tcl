@@ -29,7 +29,7 @@ proc nunsize::spot::compare {pairs tolerance} {
         }
         lassign $pair label table simulated
         foreach value [list $table $simulated] {
-            if {![string is double -strict $value] || [string match -nocase *inf* $value]} {
+            if {![nunsize::finite $value]} {
                 nunsize::fail "spot: $label has no number to compare ('$value')"
             }
         }
@@ -133,8 +133,8 @@ proc nunsize::spot::command {options} {
     set corner [dict get $options -corner]
     foreach name {-temp -vds -vsb -gmid} {
         set value [dict get $options $name]
-        if {![string is double -strict $value]} {
-            nunsize::usage "spot: $name '$value' is not a number"
+        if {![nunsize::finite $value]} {
+            nunsize::usage "spot: $name '$value' is not a finite number"
         }
     }
     set temp [dict get $options -temp]
@@ -158,7 +158,7 @@ proc nunsize::spot::command {options} {
     }
 
     # Simulate the same points in a deck of their own
-    set folder [file join $tables .spot-[pid]]
+    set folder [file join [nunsize::scratch_root] nunsize-spot-[pid]]
     file delete -force $folder
     file mkdir $folder
     set values [simulate $folder [deck $device $corner $temp $points] \

@@ -2,6 +2,9 @@
 
 namespace eval nunsize::table {
     variable keys {temp L vsb vds}
+
+    # Largest change of the current, in %, for a 1 % change of gm/ID at a look-up
+    variable sensitivity 20
     variable cache [dict create]
 }
 
@@ -12,8 +15,8 @@ proc nunsize::table::columns {} {
 # Return a number option, or fail naming it
 proc nunsize::table::number {options name} {
     set value [dict get $options $name]
-    if {![string is double -strict $value]} {
-        nunsize::usage "lookup: $name '$value' is not a number"
+    if {![nunsize::finite $value]} {
+        nunsize::usage "lookup: $name '$value' is not a finite number"
     }
     return $value
 }
@@ -76,6 +79,8 @@ proc nunsize::table::load {tables device corner {lengths {0.5 1 2}} {temps {-40 
         nunsize::fail "$path: garbled table, grid vgs is not start, stop and step"
     }
     dict set table vgsCount [expr {round(($stop - $start) / $step) + 1}]
+    dict set table vgsStart $start
+    dict set table vgsStep $step
 
     # Check the row count against the grid
     set rows [lrange $lines [expr {$index + 1}] end]
@@ -180,16 +185,21 @@ proc nunsize::table::curve {table tempIndex lengthIndex vsbIndex vdsIndex} {
         [lindex [dict get $grid vsb] $vsbIndex] [lindex [dict get $grid vds] $vdsIndex]]
     set width [llength [columns]]
 
+    # Check each row's keys, its VGS against the grid, and its numbers
     set rows {}
     set lineNumber [expr {[dict get $table firstRow] + $first}]
+    set vgs [dict get $table vgsStart]
+    set step [dict get $table vgsStep]
     foreach row [lrange [dict get $table rows] $first [expr {$first + $count - 1}]] {
         set fields [split $row \t]
         if {[llength $fields] != $width || [lrange $fields 0 3] ne $prefix
-                || [catch {::tcl::mathop::+ {*}$fields}]} {
+                || [catch {::tcl::mathop::+ {*}$fields} sum] || !($sum > -1e300 && $sum < 1e300)
+                || abs([lindex $fields 4] - $vgs) > 1e-6 || [lindex $fields 5] < 0} {
             nunsize::fail "[dict get $table path]:$lineNumber: garbled row: [string range $row 0 79]"
         }
         lappend rows [lrange $fields 4 end]
         incr lineNumber
+        set vgs [expr {$vgs + $step}]
     }
     return $rows
 }
@@ -206,19 +216,40 @@ proc nunsize::table::branch_start {rows} {
     return $index
 }
 
-# Return the figures of one sweep at a gm/ID, on its design branch
+# Return the row where the usable part of a sweep's design branch begins: from
+# the peak of gm/ID up, the first row after which a 1 % change of gm/ID moves the
+# current by no more than the sensitivity limit. Nearer the peak gm/ID no longer
+# sets the current (on the weak-inversion plateau it barely moves over decades).
+proc nunsize::table::usable_start {rows} {
+    variable sensitivity
+    set index [branch_start $rows]
+    set last [expr {[llength $rows] - 1}]
+    while {$index < $last} {
+        lassign [lrange [lindex $rows $index] 1 2] current gmid
+        lassign [lrange [lindex $rows $index+1] 1 2] nextCurrent nextGmid
+        if {$gmid > $nextGmid && $current > 0 && $nextCurrent > 0
+                && log($nextCurrent / $current) <= $sensitivity * log($gmid / $nextGmid)} {
+            break
+        }
+        incr index
+    }
+    return $index
+}
+
+# Return the figures of one sweep at a gm/ID, on the usable part of its branch
 proc nunsize::table::solve {rows gmid device} {
+    variable sensitivity
     set names [lrange [columns] 4 end]
     set gmidColumn [lsearch -exact $names gm_id]
     set count [llength $rows]
-    set peak [branch_start $rows]
-    set top [lindex $rows $peak $gmidColumn]
+    set start [usable_start $rows]
+    set top [lindex $rows $start $gmidColumn]
     if {$gmid > $top} {
-        nunsize::usage [format "gm/ID %s /V is above the largest that %s reaches here\
-            (%.4g /V at vgs %.3g V, the top of its branch above threshold)" \
-            $gmid $device $top [lindex $rows $peak 0]]
+        nunsize::usage [format "gm/ID %s /V is above %.5g /V, the largest at which gm/ID still sets\
+            the current of %s here (vgs %.3g V); above it a 1 %% change of gm/ID moves the current\
+            by more than %g %%" $gmid $top $device [lindex $rows $start 0] $sensitivity]
     }
-    for {set index $peak} {$index < $count - 1} {incr index} {
+    for {set index $start} {$index < $count - 1} {incr index} {
         set high [lindex $rows $index $gmidColumn]
         set low [lindex $rows $index+1 $gmidColumn]
         if {$high >= $gmid && $low <= $gmid} {
@@ -226,7 +257,7 @@ proc nunsize::table::solve {rows gmid device} {
         }
     }
     if {$index >= $count - 1} {
-        nunsize::usage [format "gm/ID %s /V is below the least in the table (%.4g /V at vgs %.3g V)" \
+        nunsize::usage [format "gm/ID %s /V is below the least in the table (%.5g /V at vgs %.3g V)" \
             $gmid [lindex $rows end $gmidColumn] [lindex $rows end 0]]
     }
 
@@ -255,51 +286,85 @@ proc nunsize::table::blend {name parts} {
     return [expr {$logarithmic ? exp($sum) : $sum}]
 }
 
-# Return the figures of one device at one bias and gm/ID. Each grid sweep around
-# the bias is solved at the gm/ID first, then the results are blended, because
-# at a fixed gm/ID the figures move far less with VDS and VSB than at a fixed VGS.
-# The blend is cubic over four grid points in each of VDS and VSB; where an outer
-# point does not reach the gm/ID it falls back to the two points around the bias.
+# Return one sweep blended from weighted grid sweeps, each shifted in VGS by its
+# threshold first so that the sweeps are blended at equal overdrive. Rows that a
+# shifted sweep does not cover are left out at both ends.
+proc nunsize::table::aligned_sweep {parts step} {
+    if {[llength $parts] == 1} {
+        return [lindex $parts 0 1]
+    }
+    set names [lrange [columns] 4 end]
+    set vthColumn [lsearch -exact $names vth]
+
+    # Take each sweep's threshold near its own threshold voltage
+    set thresholds {}
+    set blended 0.0
+    foreach part $parts {
+        lassign $part weight rows
+        set row [expr {min([llength $rows] - 1, max(0, round([lindex $rows 0 $vthColumn] / $step)))}]
+        set threshold [lindex $rows $row $vthColumn]
+        lappend thresholds $threshold
+        set blended [expr {$blended + $weight * $threshold}]
+    }
+
+    set result {}
+    set count [llength [lindex $parts 0 1]]
+    for {set index 0} {$index < $count} {incr index} {
+        set samples {}
+        foreach part $parts threshold $thresholds {
+            lassign $part weight rows
+            set position [expr {$index + ($threshold - $blended) / $step}]
+            set lower [expr {int(floor($position))}]
+            if {$lower < 0 || $lower > $count - 1 || ($lower == $count - 1 && $position > $lower + 1e-9)} {
+                set samples {}
+                break
+            }
+            set upper [expr {min($lower + 1, $count - 1)}]
+            set fraction [expr {$position - $lower}]
+            lappend samples [list $weight [lindex $rows $lower] [lindex $rows $upper] $fraction]
+        }
+        if {[llength $samples] == 0} {
+            continue
+        }
+        set values [list [lindex $parts 0 1 $index 0]]
+        for {set column 1} {$column < [llength $names]} {incr column} {
+            set name [lindex $names $column]
+            set blendParts {}
+            foreach sample $samples {
+                lassign $sample weight lowerRow upperRow fraction
+                lappend blendParts [list $weight [blend $name [list \
+                    [list [expr {1.0 - $fraction}] [lindex $lowerRow $column]] \
+                    [list $fraction [lindex $upperRow $column]]]]]
+            }
+            lappend values [blend $name $blendParts]
+        }
+        lappend result $values
+    }
+    if {[llength $result] < 2} {
+        nunsize::fail "the grid sweeps around this bias share no range of overdrive"
+    }
+    return $result
+}
+
+# Return the figures of one device at one bias and gm/ID. The grid sweeps around
+# the bias are blended at equal overdrive, cubic over up to four grid points in
+# each of VDS and VSB, and the blended sweep is solved at the gm/ID.
 proc nunsize::table::point {tables device corner length temp vds vsb gmid} {
     nunsize::kit::device $device
     set table [load $tables $device $corner $length $temp]
     set tempIndex [exact $table temp $temp C]
     set lengthIndex [exact $table L $length um]
-    set names [lrange [columns] 4 end]
-
-    set linear [list [bracket $table vsb $vsb V] [bracket $table vds $vds V]]
-    set cubic [list [stencil $table vsb $vsb V] [stencil $table vds $vds V]]
-    set solved [dict create]
-    foreach weights [list $linear $cubic] {
-        lassign $weights vsbPairs vdsPairs
-        set parts {}
-        try {
-            foreach vsbPair $vsbPairs {
-                foreach vdsPair $vdsPairs {
-                    lassign $vsbPair vsbIndex vsbWeight
-                    lassign $vdsPair vdsIndex vdsWeight
-                    set key $vsbIndex,$vdsIndex
-                    if {![dict exists $solved $key]} {
-                        set rows [curve $table $tempIndex $lengthIndex $vsbIndex $vdsIndex]
-                        dict set solved $key [solve $rows $gmid $device]
-                    }
-                    lappend parts [list [expr {$vsbWeight * $vdsWeight}] [dict get $solved $key]]
-                }
-            }
-        } trap {NUNSIZE 2} {message options} {
-            if {$weights eq $linear} {
-                return -options $options $message
-            }
-            break
-        }
-        set figures [dict create]
-        foreach name $names {
-            dict set figures $name [blend $name [lmap part $parts {
-                list [lindex $part 0] [dict get [lindex $part 1] $name]
-            }]]
+    set parts {}
+    foreach vsbPair [stencil $table vsb $vsb V] {
+        foreach vdsPair [stencil $table vds $vds V] {
+            lassign $vsbPair vsbIndex vsbWeight
+            lassign $vdsPair vdsIndex vdsWeight
+            lappend parts [list [expr {$vsbWeight * $vdsWeight}] \
+                [curve $table $tempIndex $lengthIndex $vsbIndex $vdsIndex]]
         }
     }
-    return $figures
+    set step [lindex [dict get $table grid vgs] 2]
+    return [solve [aligned_sweep $parts $step] $gmid $device]
 }
 
 # The lookup subcommand

@@ -1,6 +1,6 @@
 # nunsize
 
-nunsize is a sizing tool written in Tcl 8.6. It turns a specification into device sizes for an analog block on SKY130 and hands them to xschem and ngspice 45. Its first block is fdota, which is drawn in Magic and judged by the sign-off command `signoff`. The sizing commands themselves are not built yet, so for now the sizes are set directly in the fdota schematic, from the relations in Sizing of fdota.
+nunsize is a sizing tool written in Tcl 8.6. It turns a specification into device sizes for an analog block on SKY130 and hands them to xschem and ngspice 45. Its first block is fdota, which is drawn in Magic and judged by the sign-off command `signoff`. The first step of the tool, `nunsize char`, builds the device tables that the sizing reads. The sizing commands themselves are not built yet, so for now the sizes are set directly in the fdota schematic, from the relations in Sizing of fdota.
 
 ## fdota
 
@@ -33,10 +33,11 @@ You need these tools on your `PATH`:
 | netgen | LVS |
 | KLayout | DRC |
 | tclsh 8.6 with tcllib | nunsize and the unit tests |
+| gnuplot | plots of the device tables (Debian package `gnuplot-nox`) |
 | signoff | sign-off of the built block |
 | python3, rsync | helper scripts |
 
-`signoff` is the tested sign-off command of this machine. Run `signoff help` to read what it checks. The SKY130 PDK is read from `$PDK_ROOT/$PDK` (by default `/opt/pdk/sky130A`). If `tclsh` cannot load the `json` package, install the Debian package `tcllib`.
+`signoff` is the tested sign-off command of this machine, and the project needs it. Run `signoff help` to read what it checks. Only a last line of `SIGNOFF PASS` from it means that a block is signed off. The SKY130 PDK is read from `$PDK_ROOT/$PDK` (by default `/opt/pdk/sky130A`). If `tclsh` cannot load the `json` package, install the Debian package `tcllib`.
 
 ## Setting up
 
@@ -45,6 +46,22 @@ Run this once in a fresh checkout:
     make setup
 
 It creates `$HOME/.xschem`, which xschem needs, and the `build/` folder. Everything that the flow builds goes under `build/`, and nothing there is committed.
+
+## Device tables
+
+nunsize sizes a block from tables of its devices, made by sweeping a unit device in ngspice at every process corner, temperature and L. Build them with
+
+    make char
+
+which runs
+
+    bin/nunsize char -device {nfet_g5v0d10v5 pfet_g5v0d10v5} -L {0.5 1 2} -corners {tt ss ff sf fs} -temp {-40 27 125} -plot
+
+and writes one table for each device and corner under `build/char/`, with plots in `build/char/plot/`. You read one operating point out of a table by gm/ID with
+
+    bin/nunsize lookup -device nfet_g5v0d10v5 -L 1 -corner tt -temp 27 -vds 1.65 -vsb 0 -gmid 12
+
+and hold a table against a separate ngspice simulation with `bin/nunsize spot`. `bin/nunsize help` lists every subcommand. The grid, the columns, the look-up and the checks are described in Device tables of nunsize. `make plots` copies fresh plots into `doc/`, and `make model-load` times a load of the models by `.lib` against direct includes.
 
 ## Building and signing off fdota
 
@@ -80,11 +97,11 @@ Run the whole check with
 
     make test
 
-This sets up, builds the netlists and the layout, runs the unit tests and then the full `signoff run`. It fails when any of these fail.
+This sets up, builds the netlists, the layout and the device tables, runs the unit tests and then the full `signoff run`. It fails when any of these fail. The unit tests of the tables read the tables that `make char` has just built.
 
 The unit tests alone run with `tclsh tests/all.tcl`. It runs every `tests/*.test` file and prints `N passed, N failed` as its last line. The run fails on a failing test that `tests/misses` does not list, and also on a listed miss whose test now passes or no longer exists.
 
-CI calls `.ci/run`, which checks that every tool is present, installs tcllib if it is missing, creates `$HOME/.xschem`, runs `make test` and prints the open items of `signoff/pending` whether or not the run passed. It is written to run on a clean clone with an empty home folder and no input.
+CI calls `.ci/run`, which checks that every tool is present, installs tcllib and gnuplot-nox if they are missing, creates `$HOME/.xschem`, runs `make test` and prints the open items of `signoff/pending` whether or not the run passed. It is written to run on a clean clone with an empty home folder and no input.
 
 ## CI time
 
