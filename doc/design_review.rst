@@ -59,7 +59,7 @@ Findings
      - Silently breaks the own checks.
      - Each corner is built from the process section and the rescap files of its passive corner. An unknown process or passive value fails with a clear error.
      - unit tests, ``nunsize proof`` at 85 corners
-     - open
+     - open (``nunsize char`` takes the process sections of the combined library and refuses a section that it lacks, as char-2.4 tests. The corners that cross a process corner with a passive corner are built by a later step, which is not written yet)
    * - DR8
      - The CACE datasheet over 10 testbenches at 85 corners on two netlists, with a 5 s ``.lib`` load per run, takes about 85 minutes on 2 cores against the 60 minutes allowed for CI.
      - Breaks the CI budget.
@@ -83,7 +83,7 @@ Findings
      - Wrong tables, sizes and headroom.
      - The table deck has one instance for each L (or uses ``alterparam`` with ``reset``).
      - table spot check at every L
-     - covered (``nunsize char`` places one instance for each L. The unit tests char-6.1 to char-6.4 hold the tables of ``make char`` against a separate ngspice deck at every L of both devices, and char-7.4 plants a deck that alters L and shows that the spot check fails on it)
+     - covered (``nunsize char`` places one instance for each L. The unit tests char-6.1 to char-6.4 hold the tables of ``make char`` against a separate ngspice deck at every L of both devices. char-7.5 plants a deck that alters L, and char refuses it on the "no model available" error that ngspice 45 prints. char-7.4 also patches out that refusal, and the spot check then fails the table at L = 2 um)
    * - DR12
      - Halving Cc doubles the slew rate of each output, so the slew row can never catch cc_halved. A fault entry that catches nothing fails sign-off.
      - Breaks the flow if the fault expects the slew row.

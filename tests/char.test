@@ -568,6 +568,11 @@ test char-4.13 {a shifted VGS, two rows swapped, a negative current and an overf
     set results
 } -result {vgs 1 1 swapped 1 1 negative 1 1 overflow 1 1}
 
+test char-4.14 {the library call refuses an infinite L as the command does} -body {
+    list [catch {nunsize::table::point $tables nfet_g5v0d10v5 tt Inf 27 1 0 8} message] \
+        [string match "*length 'Inf' is not a finite number*" $message]
+} -result {1 1}
+
 # Comparison of the spot check
 
 test char-5.1 {a deviation just inside the limit passes and just past it fails, on both sides} -body {
@@ -637,6 +642,7 @@ foreach {number device corner temp vds vsb gmid} {
     2 nfet_g5v0d10v5 tt 27  0.075 0.625 8
     3 pfet_g5v0d10v5 tt 27  0.07  0     18
     4 pfet_g5v0d10v5 ss 125 0.45  1.9   5
+    5 pfet_g5v0d10v5 tt 27  0.175 1.75  14
 } {
     test char-8.$number "spot check between grid lines: $device at $corner, $temp C, vds $vds, vsb $vsb, gm/ID $gmid" -body {
         built $device $corner

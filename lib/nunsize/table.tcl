@@ -351,6 +351,11 @@ proc nunsize::table::aligned_sweep {parts step} {
 # each of VDS and VSB, and the blended sweep is solved at the gm/ID.
 proc nunsize::table::point {tables device corner length temp vds vsb gmid} {
     nunsize::kit::device $device
+    foreach name {length temp vds vsb gmid} {
+        if {![nunsize::finite [set $name]]} {
+            nunsize::usage "look-up: $name '[set $name]' is not a finite number"
+        }
+    }
     set table [load $tables $device $corner $length $temp]
     set tempIndex [exact $table temp $temp C]
     set lengthIndex [exact $table L $length um]

@@ -105,15 +105,16 @@ CI calls `.ci/run`, which checks that every tool is present, installs tcllib and
 
 ## CI time
 
-CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit f1000df with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-25. Another CI run, of commit 471d3d5, ran at the same time on two other cores and took about as long (864 s in all, 832 s in `signoff run`).
+CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit 3fd7e2b with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-25, while other work ran on other cores.
 
 | Step | Wall time |
 |---|---|
-| whole `.ci/run` | 867 s |
-| `signoff run` | 823 s |
-| checks of `signoff run`, as it prints them | spec 822 s, pex 11 s, drc 6 s, lvs 2 s, lock 0 s |
+| whole `.ci/run` | 1591 s |
+| `make char` (10 tables, target under 60 s) | 48 s |
+| `signoff run` | 1422 s |
+| checks of `signoff run`, as it prints them | spec 1422 s, pex 11 s, drc 8 s, lvs 2 s |
 
-The spec check (the testbenches dc and diffloop at 85 corners on the extracted netlist) takes almost all of it. `make signoff` prints the wall time of `signoff run`, its exit status and the number of cores on its last line, so every CI log records it. The benches not built yet and the CACE datasheet will add to this time.
+The spec check (the testbenches dc and diffloop at 85 corners on the extracted netlist) takes almost all of it. Its time varies between runs of the same benches on this machine: 822 s in the run of commit f1000df, 1017 s in the run of commit 0ad72e8 and 1422 s in the run above. `make char` took 55 s in the run of commit 0ad72e8. `make char` and `make signoff` print their wall time, exit status and the number of cores on their last line, so every CI log records them. The benches not built yet and the CACE datasheet will add to this time.
 
 ## Design review
 
