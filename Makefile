@@ -17,10 +17,14 @@ GDS := build/layout/fdota.gds
 CHAR_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
 CHAR_ARGS := -L {0.5 1 2} -corners {tt ss ff sf fs} -temp {-40 27 125}
 
-# Every target that shares its name with a folder must stay phony.
-.PHONY: all setup netlist layout char plots model-load signoff unit test clean
+PLAN := build/plan/fdota.sizes
+SPEC := spec/fdota.tcl
 
-all: netlist layout
+# Every target that shares its name with a folder must stay phony.
+.PHONY: all setup netlist layout char plots model-load plan emit emit-check signoff unit test clean
+
+# The whole flow from a fresh clone
+all: setup char plan emit-check netlist layout signoff
 
 setup:
 	mkdir -p $(HOME)/.xschem build
@@ -54,6 +58,21 @@ char:
 	echo "make char: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
 	exit $$status
 
+# Size the block from its spec and the tables, and print the wall time
+plan:
+	@start=$$(date +%s%N); status=0; \
+	bin/nunsize plan $(SPEC) || status=$$?; \
+	echo "make plan: $$(( ($$(date +%s%N) - start) / 1000000 )) ms wall, exit $$status"; \
+	exit $$status
+
+# Write the planned sizes into the schematic (a designer's step, never run by CI)
+emit: plan
+	bin/nunsize emit -xschem fdota
+
+# Hold the committed schematic against a fresh plan
+emit-check: plan
+	bin/nunsize emit -xschem fdota -check
+
 # Copy the plots of a fresh char run into doc
 plots: char
 	$(foreach device,$(CHAR_DEVICES),cp build/char/plot/$(device).png doc/char_$(device).png;)
@@ -82,7 +101,7 @@ signoff: netlist layout
 unit: netlist char
 	tclsh tests/all.tcl
 
-test: setup netlist layout char unit signoff
+test: setup char plan emit-check netlist layout unit signoff
 
 clean:
 	rm -rf build

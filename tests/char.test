@@ -710,4 +710,175 @@ test char-7.6 {the unpatched copy passes the same spot checks, so each planted b
     list $statuses $verdicts
 } -result {{0 0} {PASS PASS PASS PASS}}
 
+# Look-up by current density, and the speed of the look-up
+
+# Return the currents at the two ends of the design branch of a blended sweep
+proc branch_currents {device corner length temp vds vsb} {
+    global tables
+    set sweep [nunsize::table::sweep_at $tables $device $corner $length $temp $vds $vsb]
+    set start [nunsize::table::peak [dict get $sweep gm_id]]
+    set last [expr {[llength [dict get $sweep gm_id]] - 1}]
+    return [list [nunsize::table::row_current $sweep $start] [nunsize::table::row_current $sweep $last]]
+}
+
+# Look up a gm/ID, then its current; return whether gm/ID and vgs came back
+proc round_trip {device corner length temp vds vsb gmid} {
+    global tables
+    set forward [nunsize::table::point $tables $device $corner $length $temp $vds $vsb $gmid]
+    set back [nunsize::table::at_current $tables $device $corner $length $temp $vds $vsb \
+        [dict get $forward id_w]]
+    set gmidError [expr {abs([dict get $back gm_id] - $gmid) / $gmid}]
+    set vgsError [expr {abs([dict get $back vgs] - [dict get $forward vgs])}]
+    progress [format "%s at vds %s, vsb %s, gm/ID %s: id_w %.6g A/m gives gm/ID %.9g, vgs off by %.2g V" \
+        $device $vds $vsb $gmid [dict get $forward id_w] [dict get $back gm_id] $vgsError]
+    return [expr {$gmidError < 1e-6 && $vgsError < 1e-9}]
+}
+
+test char-9.1 {at_current on grid gives back the gm/ID and vgs of point, both devices} -body {
+    set results {}
+    foreach {device corner length temp vds vsb gmid} {
+        nfet_g5v0d10v5 tt 1   27  1.65 0   12
+        nfet_g5v0d10v5 ss 2   125 0.35 1   6
+        pfet_g5v0d10v5 tt 0.5 27  1.65 0.5 12
+        pfet_g5v0d10v5 ff 1   -40 0.8  0   16
+    } {
+        built $device $corner
+        lappend results [round_trip $device $corner $length $temp $vds $vsb $gmid]
+    }
+    set results
+} -result {1 1 1 1}
+
+test char-9.2 {at_current off grid gives back the gm/ID and vgs of point, both devices} -body {
+    set results {}
+    foreach {device corner length temp vds vsb gmid} {
+        nfet_g5v0d10v5 tt 1   27  1.6   0.3  12
+        nfet_g5v0d10v5 sf 0.5 -40 0.075 1.7  8
+        pfet_g5v0d10v5 tt 2   27  2.2   0.6  14
+        pfet_g5v0d10v5 ss 1   125 0.45  1.9  5
+    } {
+        built $device $corner
+        lappend results [round_trip $device $corner $length $temp $vds $vsb $gmid]
+    }
+    set results
+} -result {1 1 1 1}
+
+test char-9.3 {id_w just inside and just outside each end of the design branch} -body {
+    built nfet_g5v0d10v5 tt
+    lassign [branch_currents nfet_g5v0d10v5 tt 1 27 1.6 0.3] bottom top
+    progress [format "design branch from %.6g to %.6g A/m" $bottom $top]
+    set results {}
+    foreach {current pattern} [list \
+        [expr {$bottom * 1.001}] {} \
+        [expr {$bottom * 0.999}] "*is below the design branch of nfet_g5v0d10v5 here, which spans*A/m*" \
+        [expr {$top * 0.999}] {} \
+        [expr {$top * 1.001}] "*is above the design branch of nfet_g5v0d10v5 here, which spans*A/m*"] {
+        set failed [catch {nunsize::table::at_current $tables nfet_g5v0d10v5 tt 1 27 1.6 0.3 $current} \
+            message options]
+        progress "id_w $current: [expr {$failed ? $message : "found"}]"
+        if {$failed} {
+            lappend results [dict get $options -errorcode] \
+                [string match "*id_w $current A/m $pattern" $message]
+        } else {
+            lappend results ok
+        }
+    }
+    set results
+} -result {ok {NUNSIZE 2} 1 ok {NUNSIZE 2} 1}
+
+test char-9.4 {an id_w of zero, below zero, infinite, undefined or not a number is refused} -body {
+    built nfet_g5v0d10v5 tt
+    set results {}
+    foreach {current pattern} {
+        0    "*id_w must be above 0 A/m, not 0"
+        -2.5 "*id_w must be above 0 A/m, not -2.5"
+        NaN  "*id_w 'NaN' is not a finite number"
+        Inf  "*id_w 'Inf' is not a finite number"
+        -Inf "*id_w '-Inf' is not a finite number"
+        high "*id_w 'high' is not a finite number"
+    } {
+        set failed [catch {nunsize::table::at_current $tables nfet_g5v0d10v5 tt 1 27 1.6 0.3 $current} \
+            message options]
+        progress "id_w $current: $message"
+        lappend results $failed [dict get $options -errorcode] [string match $pattern $message]
+    }
+    set results
+} -result {1 {NUNSIZE 2} 1 1 {NUNSIZE 2} 1 1 {NUNSIZE 2} 1 1 {NUNSIZE 2} 1 1 {NUNSIZE 2} 1 1 {NUNSIZE 2} 1}
+
+test char-9.5 {at_current stays on the design branch, with vgs rising with the current in either order} -body {
+    set results {}
+    foreach {device corner length temp vds vsb} {
+        nfet_g5v0d10v5 tt 2 27 0.9 0.1
+        pfet_g5v0d10v5 tt 1 27 1.3 0.4
+    } {
+        built $device $corner
+        lassign [branch_currents $device $corner $length $temp $vds $vsb] bottom top
+        set sweep [nunsize::table::sweep_at $tables $device $corner $length $temp $vds $vsb]
+        set branchVgs [lindex [dict get $sweep vgs] [nunsize::table::peak [dict get $sweep gm_id]]]
+
+        # Near the peak of gm/ID first, then from high to low
+        foreach pair [list [list [expr {$bottom * 1.5}] [expr {$bottom * 3}]] \
+                [list [expr {$top / 3}] [expr {$bottom * 1.2}]]] {
+            lassign $pair first second
+            set firstFigures [nunsize::table::at_current $tables $device $corner $length $temp \
+                $vds $vsb $first]
+            set firstVgs [dict get $firstFigures vgs]
+            set secondVgs [dict get [nunsize::table::at_current $tables $device $corner $length $temp \
+                $vds $vsb $second] vgs]
+            progress [format "%s: id_w %.4g then %.4g A/m give vgs %.4f then %.4f V (branch from %.4f V)" \
+                $device $first $second $firstVgs $secondVgs $branchVgs]
+            lappend results [expr {($second > $first) == ($secondVgs > $firstVgs)
+                && min($firstVgs, $secondVgs) >= $branchVgs}]
+        }
+
+        # Check that point refuses the gm/ID found near the peak
+        set gmid [dict get [nunsize::table::at_current $tables $device $corner $length $temp $vds $vsb \
+            [expr {$bottom * 1.5}]] gm_id]
+        catch {nunsize::table::point $tables $device $corner $length $temp $vds $vsb $gmid} message
+        progress "point at gm/ID $gmid: $message"
+        lappend results [string match "*the largest at which gm/ID still sets the current*" $message]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test char-9.6 {20 look-ups off grid at different biases take under 0.2 s in all} -body {
+    built nfet_g5v0d10v5 tt
+    set biases {}
+    for {set index 0} {$index < 20} {incr index} {
+        lappend biases [expr {0.12 + 0.155 * $index}] [expr {0.07 + 0.09 * $index}]
+    }
+
+    # Read the sweeps around every bias once, as the first look-ups of a run do
+    set start [clock microseconds]
+    foreach {vds vsb} $biases {
+        nunsize::table::point $tables nfet_g5v0d10v5 tt 1 27 $vds $vsb 10
+    }
+    set firstPass [expr {([clock microseconds] - $start) / 1e6}]
+
+    set start [clock microseconds]
+    foreach {vds vsb} $biases {
+        nunsize::table::point $tables nfet_g5v0d10v5 tt 1 27 $vds $vsb 10
+    }
+    set elapsed [expr {([clock microseconds] - $start) / 1e6}]
+    progress [format "20 look-ups: %.3f s with the sweeps read, %.3f s once read" $firstPass $elapsed]
+    expr {$elapsed < 0.2}
+} -result 1
+
+test char-9.7 {a table rewritten after a look-up is read again, not served from the sweeps kept} -body {
+    set folder [makeDirectory reread-tables]
+    file mkdir [file join $folder nfet_g5v0d10v5]
+    set path [file join $folder nfet_g5v0d10v5 tt.tsv]
+    set lines [split [read_text [file join $small nfet_g5v0d10v5 tt.tsv]] \n]
+    write_text $path [join $lines \n]
+    lassign [lrange [split [lindex $lines 5000] \t] 2 3] vsb vds
+    set before [catch {nunsize::table::point $folder nfet_g5v0d10v5 tt 1 27 $vds $vsb 10}]
+
+    # Shift one VGS in the sweep just read, and date the file later
+    set fields [lreplace [split [lindex $lines 5000] \t] 4 4 0.5]
+    write_text $path [join [lreplace $lines 5000 5000 [join $fields \t]] \n]
+    file mtime $path [expr {[file mtime $path] + 10}]
+    set after [catch {nunsize::table::point $folder nfet_g5v0d10v5 tt 1 27 $vds $vsb 10} message]
+    progress "after the rewrite: $message"
+    list $before $after [string match "*garbled row*" $message]
+} -result {0 1 1}
+
 cleanupTests

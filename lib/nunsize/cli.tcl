@@ -8,12 +8,16 @@ namespace eval nunsize {
         char   {-device -L -corners -temp ?-j? ?-tables? ?-plot?}
         lookup {-device -L -corner -temp -vds -vsb -gmid ?-tables?}
         spot   {-device -corner -temp -vds -vsb -gmid ?-L? ?-tables?}
+        plan   {?-sizes? ?-tables? ?-out?}
+        emit   {-xschem ?-check? ?-plan? ?-folder?}
     }
     variable about {
         help   "print this list"
         char   "sweep a unit device in ngspice and write gm/ID tables under build/char"
         lookup "read one operating point out of a table, by gm/ID"
         spot   "hold table points against a separate ngspice operating point and AC run"
+        plan   "size a block from its spec file (plan SPEC ...) and the tables, or predict given sizes"
+        emit   "write the planned sizes into the xschem schematic and its testbenches"
     }
 }
 
@@ -74,7 +78,7 @@ proc nunsize::options {subcommand arguments} {
     }
 
     set values [dict create]
-    set flags {-plot}
+    set flags {-plot -check}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set name [lindex $arguments $index]
         if {$name ni $known} {
@@ -158,6 +162,17 @@ proc nunsize::main {arguments} {
             }
             spot {
                 if {![spot::command [options spot $rest]]} {
+                    return 1
+                }
+            }
+            plan {
+                if {[llength $rest] == 0 || [string index [lindex $rest 0] 0] eq "-"} {
+                    usage "plan: give the spec file first, for example: nunsize plan spec/fdota.tcl"
+                }
+                plan::command [lindex $rest 0] [options plan [lrange $rest 1 end]]
+            }
+            emit {
+                if {![emit::command [options emit $rest]]} {
                     return 1
                 }
             }

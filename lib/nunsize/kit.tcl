@@ -135,3 +135,20 @@ proc nunsize::kit::ngspice_version {} {
     }
     return $version
 }
+
+# Return the threshold mismatch constant of a device in V um, from the kit's
+# global model parameters
+proc nunsize::kit::mismatch {name} {
+    set model [dict get [device $name] model]
+    set path [file join [root] libs.tech combined continuous models_global.spice]
+    if {![file isfile $path]} {
+        nunsize::fail "the PDK has no $path, which holds the mismatch constants"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp "\\msw_mm_vth0_${model}\\s*=\\s*(\[-+0-9.eE\]+)" $text -> value] || ![nunsize::finite $value]} {
+        nunsize::fail "$path: no threshold mismatch constant sw_mm_vth0_$model"
+    }
+    return $value
+}

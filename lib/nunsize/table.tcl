@@ -6,6 +6,9 @@ namespace eval nunsize::table {
     # Largest change of the current, in %, for a 1 % change of gm/ID at a look-up
     variable sensitivity 20
     variable cache [dict create]
+
+    # Sweeps parsed from each table, by path
+    variable curves [dict create]
 }
 
 proc nunsize::table::columns {} {
@@ -29,6 +32,7 @@ proc nunsize::table::maker {device corner lengths temps} {
 # Read a table once and keep it; fail on a missing or garbled file
 proc nunsize::table::load {tables device corner {lengths {0.5 1 2}} {temps {-40 27 125}}} {
     variable cache
+    variable curves
     set path [file join $tables $device $corner.tsv]
     if {![file isfile $path]} {
         nunsize::fail "no table $path; make it with: [maker $device $corner $lengths $temps]"
@@ -37,10 +41,29 @@ proc nunsize::table::load {tables device corner {lengths {0.5 1 2}} {temps {-40 
     if {[dict exists $cache $path] && [dict get $cache $path stamp] eq $stamp} {
         return [dict get $cache $path]
     }
+    dict unset curves $path
 
+    # Split off the header lines only; the rows stay one string until checked
     set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
+    fconfigure $channel -translation binary
+    set text [string trimright [read $channel] \n]
     close $channel
+    set lines {}
+    set offset 0
+    while {$offset < [string length $text]} {
+        set end [string first \n $text $offset]
+        if {$end < 0} {
+            set end [string length $text]
+        }
+        set line [string range $text $offset [expr {$end - 1}]]
+        lappend lines $line
+        set offset [expr {$end + 1}]
+        if {[string index $line 0] ne "#"} {
+            break
+        }
+    }
+    set data [string range $text $offset end]
+    unset text
 
     # Read the header
     set table [dict create path $path stamp $stamp]
@@ -83,7 +106,7 @@ proc nunsize::table::load {tables device corner {lengths {0.5 1 2}} {temps {-40 
     dict set table vgsStep $step
 
     # Check the row count against the grid
-    set rows [lrange $lines [expr {$index + 1}] end]
+    set rows [expr {$data eq "" ? {} : [split $data \n]}]
     set expected [dict get $table vgsCount]
     foreach name {temp L vsb vds} {
         set expected [expr {$expected * [llength [dict get $table grid $name]]}]
@@ -94,7 +117,6 @@ proc nunsize::table::load {tables device corner {lengths {0.5 1 2}} {temps {-40 
 
     # Check every row's characters and field count; the rows that a look-up reads
     # are parsed number by number later
-    set data [join $rows \n]
     set tabs [expr {[llength [columns]] - 1}]
     set tabCount [expr {[string length $data] - [string length [string map {\t ""} $data]]}]
     if {![regexp {^[-+0-9.eE\t\n]*$} $data] || $tabCount != $tabs * [llength $rows]} {
@@ -176,6 +198,33 @@ proc nunsize::table::stencil {table name value unit} {
 
 # Return the rows of one VGS sweep as lists of numbers from vgs on
 proc nunsize::table::curve {table tempIndex lengthIndex vsbIndex vdsIndex} {
+    return [lindex [curve_entry $table $tempIndex $lengthIndex $vsbIndex $vdsIndex] 0]
+}
+
+# Return one sweep's rows, its gm/ID column and the log of its id_w column. Each
+# sweep is parsed and checked once and kept until its table is read again.
+proc nunsize::table::curve_entry {table tempIndex lengthIndex vsbIndex vdsIndex} {
+    variable curves
+    set path [dict get $table path]
+    set stamp [dict get $table stamp]
+    if {![dict exists $curves $path] || [dict get $curves $path stamp] ne $stamp} {
+        dict set curves $path [dict create stamp $stamp sweeps [dict create]]
+    }
+    set key [list $tempIndex $lengthIndex $vsbIndex $vdsIndex]
+    if {[dict exists $curves $path sweeps $key]} {
+        return [dict get $curves $path sweeps $key]
+    }
+
+    set rows [read_curve $table {*}$key]
+    set gmids [lmap row $rows {lindex $row 2}]
+    set logCurrents [lmap row $rows {expr {log(max([lindex $row 1], 1e-300))}}]
+    set entry [list $rows $gmids $logCurrents]
+    dict set curves $path sweeps $key $entry
+    return $entry
+}
+
+# Read the rows of one VGS sweep from a table
+proc nunsize::table::read_curve {table tempIndex lengthIndex vsbIndex vdsIndex} {
     set grid [dict get $table grid]
     set count [dict get $table vgsCount]
     set block [expr {(($tempIndex * [llength [dict get $grid L]] + $lengthIndex) \
@@ -209,8 +258,13 @@ proc nunsize::table::curve {table tempIndex lengthIndex vsbIndex vdsIndex} {
 # peak again, at currents of no use, so that region is left out.
 proc nunsize::table::branch_start {rows} {
     set gmidColumn [lsearch -exact [lrange [columns] 4 end] gm_id]
-    set index [expr {[llength $rows] - 1}]
-    while {$index > 0 && [lindex $rows $index-1 $gmidColumn] >= [lindex $rows $index $gmidColumn]} {
+    return [peak [lmap row $rows {lindex $row $gmidColumn}]]
+}
+
+# Return the row of the first peak of a gm/ID column, from its top down
+proc nunsize::table::peak {gmids} {
+    set index [expr {[llength $gmids] - 1}]
+    while {$index > 0 && [lindex $gmids $index-1] >= [lindex $gmids $index]} {
         incr index -1
     }
     return $index
@@ -221,54 +275,115 @@ proc nunsize::table::branch_start {rows} {
 # current by no more than the sensitivity limit. Nearer the peak gm/ID no longer
 # sets the current (on the weak-inversion plateau it barely moves over decades).
 proc nunsize::table::usable_start {rows} {
+    return [first_usable [plain_sweep $rows]]
+}
+
+# Return the usable start of a sweep made by plain_sweep or aligned_sweep
+proc nunsize::table::first_usable {sweep} {
     variable sensitivity
-    set index [branch_start $rows]
-    set last [expr {[llength $rows] - 1}]
+    set gmids [dict get $sweep gm_id]
+    set index [peak $gmids]
+    set last [expr {[llength $gmids] - 1}]
+    if {$index < $last} {
+        set current [row_current $sweep $index]
+    }
     while {$index < $last} {
-        lassign [lrange [lindex $rows $index] 1 2] current gmid
-        lassign [lrange [lindex $rows $index+1] 1 2] nextCurrent nextGmid
+        set gmid [lindex $gmids $index]
+        set nextGmid [lindex $gmids $index+1]
+        set nextCurrent [row_current $sweep [expr {$index + 1}]]
         if {$gmid > $nextGmid && $current > 0 && $nextCurrent > 0
                 && log($nextCurrent / $current) <= $sensitivity * log($gmid / $nextGmid)} {
             break
         }
+        set current $nextCurrent
         incr index
     }
     return $index
 }
 
 # Return the figures of one sweep at a gm/ID, on the usable part of its branch
-proc nunsize::table::solve {rows gmid device} {
+proc nunsize::table::solve {sweep gmid device} {
     variable sensitivity
-    set names [lrange [columns] 4 end]
-    set gmidColumn [lsearch -exact $names gm_id]
-    set count [llength $rows]
-    set start [usable_start $rows]
-    set top [lindex $rows $start $gmidColumn]
+    set gmids [dict get $sweep gm_id]
+    set vgs [dict get $sweep vgs]
+    set count [llength $gmids]
+    set start [first_usable $sweep]
+    set top [lindex $gmids $start]
     if {$gmid > $top} {
         nunsize::usage [format "gm/ID %s /V is above %.5g /V, the largest at which gm/ID still sets\
             the current of %s here (vgs %.3g V); above it a 1 %% change of gm/ID moves the current\
-            by more than %g %%" $gmid $top $device [lindex $rows $start 0] $sensitivity]
+            by more than %g %%" $gmid $top $device [lindex $vgs $start] $sensitivity]
     }
     for {set index $start} {$index < $count - 1} {incr index} {
-        set high [lindex $rows $index $gmidColumn]
-        set low [lindex $rows $index+1 $gmidColumn]
+        set high [lindex $gmids $index]
+        set low [lindex $gmids $index+1]
         if {$high >= $gmid && $low <= $gmid} {
             break
         }
     }
     if {$index >= $count - 1} {
         nunsize::usage [format "gm/ID %s /V is below the least in the table (%.5g /V at vgs %.3g V)" \
-            $gmid [lindex $rows end $gmidColumn] [lindex $rows end 0]]
+            $gmid [lindex $gmids end] [lindex $vgs end]]
     }
 
-    # Interpolate between the two sweep points, positive ratios in log
+    # Interpolate between the two rows
     set fraction [expr {$high == $low ? 0.0 : ($high - $gmid) / ($high - $low)}]
+    set figures [between $sweep $index $fraction]
+    dict set figures gm_id [expr {double($gmid)}]
+    return $figures
+}
+
+# Return the figures of one sweep at a current per width, on its design branch.
+# No sensitivity limit applies, because a set current is a legal operating point
+# on the weak-inversion plateau too. The current rises along the branch, so the
+# two rows around it are found by bisection.
+proc nunsize::table::solve_current {sweep current device} {
+    set gmids [dict get $sweep gm_id]
+    set vgs [dict get $sweep vgs]
+    set low [peak $gmids]
+    set high [expr {[llength $gmids] - 1}]
+    set lowCurrent [row_current $sweep $low]
+    set highCurrent [row_current $sweep $high]
+    set range [format "the design branch of %s here, which spans %.5g to %.5g A/m (vgs %.3g to %.3g V)" \
+        $device $lowCurrent $highCurrent [lindex $vgs $low] [lindex $vgs $high]]
+    if {$current < $lowCurrent} {
+        nunsize::usage "id_w $current A/m is below $range"
+    }
+    if {$current > $highCurrent} {
+        nunsize::usage "id_w $current A/m is above $range"
+    }
+    if {$low == $high} {
+        nunsize::usage "id_w $current A/m cannot be placed on $range"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set middleCurrent [row_current $sweep $middle]
+        if {$middleCurrent <= $current} {
+            set low $middle
+            set lowCurrent $middleCurrent
+        } else {
+            set high $middle
+            set highCurrent $middleCurrent
+        }
+    }
+
+    # Interpolate in log of the current, as blend does
+    set fraction [expr {$highCurrent == $lowCurrent ? 0.0 : (log($current) - log(max($lowCurrent, 1e-300)))
+        / (log(max($highCurrent, 1e-300)) - log(max($lowCurrent, 1e-300)))}]
+    set figures [between $sweep $low $fraction]
+    dict set figures id_w [expr {double($current)}]
+    return $figures
+}
+
+# Return the figures a fraction of the way from one row of a sweep to the next,
+# positive ratios in log
+proc nunsize::table::between {sweep index fraction} {
     set figures [dict create]
-    foreach name $names lower [lindex $rows $index] upper [lindex $rows $index+1] {
+    foreach name [lrange [columns] 4 end] lower [full_row $sweep $index] \
+            upper [full_row $sweep [expr {$index + 1}]] {
         dict set figures $name [blend $name [list [list [expr {1.0 - $fraction}] $lower] \
             [list $fraction $upper]]]
     }
-    dict set figures gm_id [expr {double($gmid)}]
     return $figures
 }
 
@@ -286,12 +401,20 @@ proc nunsize::table::blend {name parts} {
     return [expr {$logarithmic ? exp($sum) : $sum}]
 }
 
+# Return a sweep to solve from the rows of one grid sweep
+proc nunsize::table::plain_sweep {rows} {
+    return [dict create rows $rows vgs [lmap row $rows {lindex $row 0}] \
+        id_w [lmap row $rows {lindex $row 1}] gm_id [lmap row $rows {lindex $row 2}]]
+}
+
 # Return one sweep blended from weighted grid sweeps, each shifted in VGS by its
 # threshold first so that the sweeps are blended at equal overdrive. Rows that a
-# shifted sweep does not cover are left out at both ends.
+# shifted sweep does not cover are left out at both ends. Only vgs and gm/ID are
+# blended for every row here; row_current and full_row blend the other figures
+# of a row when a search asks for them.
 proc nunsize::table::aligned_sweep {parts step} {
     if {[llength $parts] == 1} {
-        return [lindex $parts 0 1]
+        return [plain_sweep [lindex $parts 0 1 0]]
     }
     set names [lrange [columns] 4 end]
     set vthColumn [lsearch -exact $names vth]
@@ -300,55 +423,152 @@ proc nunsize::table::aligned_sweep {parts step} {
     set thresholds {}
     set blended 0.0
     foreach part $parts {
-        lassign $part weight rows
+        lassign $part weight entry
+        set rows [lindex $entry 0]
         set row [expr {min([llength $rows] - 1, max(0, round([lindex $rows 0 $vthColumn] / $step)))}]
         set threshold [lindex $rows $row $vthColumn]
         lappend thresholds $threshold
         set blended [expr {$blended + $weight * $threshold}]
     }
+    set shifts [lmap threshold $thresholds {expr {($threshold - $blended) / $step}}]
 
-    set result {}
-    set count [llength [lindex $parts 0 1]]
-    for {set index 0} {$index < $count} {incr index} {
-        set samples {}
-        foreach part $parts threshold $thresholds {
-            lassign $part weight rows
-            set position [expr {$index + ($threshold - $blended) / $step}]
-            set lower [expr {int(floor($position))}]
-            if {$lower < 0 || $lower > $count - 1 || ($lower == $count - 1 && $position > $lower + 1e-9)} {
-                set samples {}
-                break
-            }
-            set upper [expr {min($lower + 1, $count - 1)}]
-            set fraction [expr {$position - $lower}]
-            lappend samples [list $weight [lindex $rows $lower] [lindex $rows $upper] $fraction]
+    # Find the rows that every shifted sweep covers
+    set last [expr {[llength [lindex $parts 0 1 0]] - 1}]
+    set first 0
+    set final $last
+    foreach shift $shifts {
+        set offset [expr {int(floor($shift))}]
+        set start [expr {max(0, -$offset - 2)}]
+        while {$start <= $last && ![covers $start $shift $last]} {
+            incr start
         }
-        if {[llength $samples] == 0} {
-            continue
+        set stop [expr {min($last, $last - $offset + 2)}]
+        while {$stop >= 0 && ![covers $stop $shift $last]} {
+            incr stop -1
         }
-        set values [list [lindex $parts 0 1 $index 0]]
-        for {set column 1} {$column < [llength $names]} {incr column} {
-            set name [lindex $names $column]
-            set blendParts {}
-            foreach sample $samples {
-                lassign $sample weight lowerRow upperRow fraction
-                lappend blendParts [list $weight [blend $name [list \
-                    [list [expr {1.0 - $fraction}] [lindex $lowerRow $column]] \
-                    [list $fraction [lindex $upperRow $column]]]]]
-            }
-            lappend values [blend $name $blendParts]
-        }
-        lappend result $values
+        set first [expr {max($first, $start)}]
+        set final [expr {min($final, $stop)}]
     }
-    if {[llength $result] < 2} {
+    if {$final - $first < 1} {
         nunsize::fail "the grid sweeps around this bias share no range of overdrive"
+    }
+
+    # Blend gm/ID one grid sweep at a time, in the steps of blend. A grid row
+    # below a position is taken as the row plus the floor of the shift: where
+    # rounding puts the position on the next whole row instead, the fraction
+    # comes out 1 and the sum is the same to the last bit.
+    set indices {}
+    for {set index $first} {$index <= $final} {incr index} {
+        lappend indices $index
+    }
+    set gmids [lrepeat [llength $indices] 0.0]
+    foreach part $parts shift $shifts {
+        lassign $part weight entry
+        set column [lindex $entry 1]
+        set offset [expr {int(floor($shift))}]
+        set from [expr {$first + $offset}]
+        set to [expr {$final + $offset}]
+        set fractions [lmap index $indices {expr {($index + $shift) - ($index + $offset)}}]
+
+        # Pair the top row with itself
+        lappend column [lindex $column end]
+        set gmids [lmap sum $gmids fraction $fractions lower [lrange $column $from $to] \
+                upper [lrange $column $from+1 $to+1] {
+            expr {$sum + $weight * (0.0 + (1.0 - $fraction) * $lower + $fraction * $upper)}
+        }]
+    }
+
+    set vgs [lmap row [lrange [lindex $parts 0 1 0] $first $final] {lindex $row 0}]
+    return [dict create parts $parts shifts $shifts first $first last $last vgs $vgs gm_id $gmids]
+}
+
+# Return 1 where a grid sweep shifted by a number of rows covers a row of the blend
+proc nunsize::table::covers {index shift last} {
+    set position [expr {$index + $shift}]
+    set lower [expr {int(floor($position))}]
+    return [expr {!($lower < 0 || $lower > $last || ($lower == $last && $position > $lower + 1e-9))}]
+}
+
+# Return each grid sweep's weight, its two rows around one row of a blended
+# sweep, and the fraction of the way from the lower to the upper
+proc nunsize::table::samples {sweep position} {
+    set index [expr {[dict get $sweep first] + $position}]
+    set last [dict get $sweep last]
+    set result {}
+    foreach part [dict get $sweep parts] shift [dict get $sweep shifts] {
+        set place [expr {$index + $shift}]
+        set lower [expr {int(floor($place))}]
+        set upper [expr {$lower < $last ? $lower + 1 : $last}]
+        lappend result [list [lindex $part 0] [lindex $part 1] $lower $upper [expr {$place - $lower}]]
     }
     return $result
 }
 
-# Return the figures of one device at one bias and gm/ID. The grid sweeps around
-# the bias are blended at equal overdrive, cubic over up to four grid points in
-# each of VDS and VSB, and the blended sweep is solved at the gm/ID.
+# Return id_w of one row of a sweep. The sums of a blended sweep repeat the steps
+# of blend exactly, so that they give the same number as full_row.
+proc nunsize::table::row_current {sweep position} {
+    if {[dict exists $sweep id_w]} {
+        return [lindex [dict get $sweep id_w] $position]
+    }
+    set sum 0.0
+    foreach sample [samples $sweep $position] {
+        lassign $sample weight entry lower upper fraction
+        set logs [lindex $entry 2]
+        set value [expr {exp(0.0 + (1.0 - $fraction) * [lindex $logs $lower]
+            + $fraction * [lindex $logs $upper])}]
+        set sum [expr {$sum + $weight * log($value > 1e-300 ? $value : 1e-300)}]
+    }
+    return [expr {exp($sum)}]
+}
+
+# Return every figure of one row of a sweep, blended as blend does
+proc nunsize::table::full_row {sweep position} {
+    if {[dict exists $sweep rows]} {
+        return [lindex [dict get $sweep rows] $position]
+    }
+    set logarithmic [lmap name [lrange [columns] 5 end] {expr {$name in {id_w gm_gds ft}}}]
+    set sums [lrepeat [llength $logarithmic] 0.0]
+    foreach sample [samples $sweep $position] {
+        lassign $sample weight entry lower upper fraction
+        set rows [lindex $entry 0]
+        set sums [lmap sum $sums inLog $logarithmic low [lrange [lindex $rows $lower] 1 end] \
+                high [lrange [lindex $rows $upper] 1 end] {
+            if {$inLog} {
+                set low [expr {log($low > 1e-300 ? $low : 1e-300)}]
+                set high [expr {log($high > 1e-300 ? $high : 1e-300)}]
+                set value [expr {exp(0.0 + (1.0 - $fraction) * $low + $fraction * $high)}]
+                expr {$sum + $weight * log($value > 1e-300 ? $value : 1e-300)}
+            } else {
+                expr {$sum + $weight * (0.0 + (1.0 - $fraction) * $low + $fraction * $high)}
+            }
+        }]
+    }
+    set vgs [lindex [dict get $sweep vgs] $position]
+    return [list $vgs {*}[lmap sum $sums inLog $logarithmic {expr {$inLog ? exp($sum) : $sum}}]]
+}
+
+# Return the blended sweep of one device at one bias: the grid sweeps around the
+# bias, cubic over up to four grid points in each of VDS and VSB, at equal overdrive
+proc nunsize::table::sweep_at {tables device corner length temp vds vsb} {
+    set table [load $tables $device $corner $length $temp]
+    set tempIndex [exact $table temp $temp C]
+    set lengthIndex [exact $table L $length um]
+    set vsbPairs [stencil $table vsb $vsb V]
+    set vdsPairs [stencil $table vds $vds V]
+    set parts {}
+    foreach vsbPair $vsbPairs {
+        foreach vdsPair $vdsPairs {
+            lassign $vsbPair vsbIndex vsbWeight
+            lassign $vdsPair vdsIndex vdsWeight
+            lappend parts [list [expr {$vsbWeight * $vdsWeight}] \
+                [curve_entry $table $tempIndex $lengthIndex $vsbIndex $vdsIndex]]
+        }
+    }
+    set step [lindex [dict get $table grid vgs] 2]
+    return [aligned_sweep $parts $step]
+}
+
+# Return the figures of one device at one bias and gm/ID
 proc nunsize::table::point {tables device corner length temp vds vsb gmid} {
     nunsize::kit::device $device
     foreach name {length temp vds vsb gmid} {
@@ -356,20 +576,24 @@ proc nunsize::table::point {tables device corner length temp vds vsb gmid} {
             nunsize::usage "look-up: $name '[set $name]' is not a finite number"
         }
     }
-    set table [load $tables $device $corner $length $temp]
-    set tempIndex [exact $table temp $temp C]
-    set lengthIndex [exact $table L $length um]
-    set parts {}
-    foreach vsbPair [stencil $table vsb $vsb V] {
-        foreach vdsPair [stencil $table vds $vds V] {
-            lassign $vsbPair vsbIndex vsbWeight
-            lassign $vdsPair vdsIndex vdsWeight
-            lappend parts [list [expr {$vsbWeight * $vdsWeight}] \
-                [curve $table $tempIndex $lengthIndex $vsbIndex $vdsIndex]]
+    return [solve [sweep_at $tables $device $corner $length $temp $vds $vsb] $gmid $device]
+}
+
+# Return the figures of one device at one bias and drain current per width (A/m)
+proc nunsize::table::at_current {tables device corner length temp vds vsb current} {
+    nunsize::kit::device $device
+    foreach name {length temp vds vsb} {
+        if {![nunsize::finite [set $name]]} {
+            nunsize::usage "look-up: $name '[set $name]' is not a finite number"
         }
     }
-    set step [lindex [dict get $table grid vgs] 2]
-    return [solve [aligned_sweep $parts $step] $gmid $device]
+    if {![nunsize::finite $current]} {
+        nunsize::usage "look-up: id_w '$current' is not a finite number"
+    }
+    if {$current <= 0} {
+        nunsize::usage "look-up: id_w must be above 0 A/m, not $current"
+    }
+    return [solve_current [sweep_at $tables $device $corner $length $temp $vds $vsb] $current $device]
 }
 
 # The lookup subcommand

@@ -1,6 +1,14 @@
 # nunsize
 
-nunsize is a sizing tool written in Tcl 8.6. It turns a specification into device sizes for an analog block on SKY130 and hands them to xschem and ngspice 45. Its first block is fdota, which is drawn in Magic and judged by the sign-off command `signoff`. The first step of the tool, `nunsize char`, builds the device tables that the sizing reads. The sizing commands themselves are not built yet, so for now the sizes are set directly in the fdota schematic, from the relations in Sizing of fdota.
+nunsize is a sizing tool written in Tcl 8.6. It turns a specification into device sizes for an analog block on SKY130 and hands them to xschem and ngspice 45. Its first block is fdota, which is drawn in Magic and judged by the sign-off command `signoff`. `nunsize char` builds the device tables, `nunsize plan` sizes the block from its spec file and the tables, and `nunsize emit` writes the sizes into the xschem schematic. Every size of fdota comes from the plan.
+
+You run the whole flow on a fresh clone with
+
+    make
+
+and the flow with the unit tests, as CI does, with
+
+    make test
 
 ## fdota
 
@@ -63,19 +71,63 @@ and writes one table for each device and corner under `build/char/`, with plots 
 
 and hold a table against a separate ngspice simulation with `bin/nunsize spot`. `bin/nunsize help` lists every subcommand. The grid, the columns, the look-up and the checks are described in Device tables of nunsize. `make plots` copies fresh plots into `doc/`, and `make model-load` times a load of the models by `.lib` against direct includes.
 
+## Sizing
+
+`nunsize plan` reads a spec file, the limits file that it names and the device tables, and sizes the block:
+
+    bin/nunsize plan spec/fdota.tcl
+
+It prints every device's W, L, nf and current at the typical corner, and each predicted row at typical and at its worst corner with the aim and the limit. It writes `build/plan/fdota.sizes` (the sizes, and the values that the testbenches take from the plan) and `build/plan/fdota.expect` (every predicted figure at every corner of the limits file). A spec whose limits no design reaches fails with a line that starts with `infeasible:`, names the row and the best figure reached, and writes no sizes. A missing table is named with the `nunsize char` command that makes it. `make plan` runs it and prints its wall time. How the plan sizes fdota is described in Sizing of fdota.
+
+You write the planned sizes into the schematic with
+
+    bin/nunsize emit -xschem fdota
+
+which changes only the size attributes of `xschem/fdota.sch` and the plan's values in the testbenches, and leaves every file as it was when any check fails. Commit the schematic after an emit. `bin/nunsize emit -xschem fdota -check` (`make emit-check`) writes nothing and fails, naming each device, when the committed sizes differ from a fresh plan. CI runs it, so a size changed by hand in the schematic fails CI. To predict the figures of sizes that the plan did not choose, give them as a sizes file or a netlist:
+
+    bin/nunsize plan spec/fdota.tcl -sizes build/netlist/fdota.spice
+
+`xschem/draw_fdota.tcl` types out the schematic's topology. It keeps no sizes and takes them from a sizes file (`tclsh xschem/draw_fdota.tcl build/plan/fdota.sizes`), so you need it only when the topology changes.
+
+### The spec file
+
+A spec file holds the design's own choices. Each statement is a key, its values and a reason, and the reason is required. Numbers are plain (2e-12, not 2p), lists are Tcl lists, and lines that start with `#` are comments. The limits and corners are read from the limits file and never typed into the spec.
+
+| Key | Values | Meaning |
+|---|---|---|
+| limits | path | the limits file, read through Python's tomllib |
+| load | F | load capacitance of each output |
+| ibias | A | reference current that the testbenches drive |
+| margin | fraction | margin aimed for on every predicted binding row at its worst corner |
+| wiring | first_stage or output, F | extracted wiring capacitance of each first-stage output or output |
+| loss | slew (V/us), cmfb_pm or pm (deg), gbw (MHz) or dc_gain (dB) | what extraction takes from a row beyond the wiring capacitance; slew and cmfb_pm must be given, the others are 0 when not given |
+| mirror | nfet or pfet, {device width L fingers} | the reference device and the unit finger of every current source of that polarity |
+| copies | {device fingers ...} | fixed bias branches in unit fingers |
+| cmfb | {gain share margin} | M8 to ME2A ratio, share of ME0 in ME1A at balance, least margin of the CMFB range at every corner |
+| pair | {L nf step gmid} | input pair L, fingers, width step per finger, gm/ID range at typical |
+| cascode | nfet or pfet, {L gmid nf bias_nf} | cascodes and their bias copies at one current density |
+| stage2 | {L gmid nf} | second-stage pfet |
+| bias | {vds_pair vsd_load} | drops on RB2 and RB1 |
+| cc | {min max step} | Cc range in F, square MIM plates on a grid of the side in um |
+| rz | {ratio least} | Rz times gm2 at its worst corner, and its least value |
+| sense | {ratio capacitor} | sense resistor against the second-stage output resistance, size of the bypass MIM |
+| size | device, {W L nf} | a device that no relation sets |
+
+To size fdota for another load or bandwidth, copy `spec/fdota.tcl`, change `load`, point `limits` at a limits file with your rows, and run the plan on the copy. The output files are named after the spec file.
+
 ## Building and signing off fdota
 
 Write the netlists from the schematics with
 
     make netlist
 
-This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice` and `build/benches/tb_diffloop.spice`. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`. The schematic itself is typed out by `xschem/draw_fdota.tcl` from the size table at the top of that script, so you change a size there, run `tclsh xschem/draw_fdota.tcl`, and then `make netlist`. The reason for each size is given in Sizing of fdota.
+This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice` and `build/benches/tb_diffloop.spice`. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
 
 Draw the layout with
 
     make layout
 
-Magic reads every size from the block netlist and writes `build/layout/fdota.gds`. Because the layout follows the netlist, you change a size in the schematic only.
+Magic reads every size from the block netlist and writes `build/layout/fdota.gds`. Because the layout follows the netlist, a new plan reaches the layout through `nunsize emit` and `make netlist`.
 
 Sign off the block with
 
@@ -97,7 +149,7 @@ Run the whole check with
 
     make test
 
-This sets up, builds the netlists, the layout and the device tables, runs the unit tests and then the full `signoff run`. It fails when any of these fail. The unit tests of the tables read the tables that `make char` has just built.
+This sets up, builds the device tables, plans the block and holds the committed schematic against the plan (`make emit-check`), builds the netlists and the layout, runs the unit tests and then the full `signoff run`. It fails when any of these fail. The unit tests read the tables that `make char` has just built. `make` runs the same flow without the unit tests.
 
 The unit tests alone run with `tclsh tests/all.tcl`. It runs every `tests/*.test` file and prints `N passed, N failed` as its last line. The run fails on a failing test that `tests/misses` does not list, and also on a listed miss whose test now passes or no longer exists.
 
@@ -118,4 +170,4 @@ The spec check (the testbenches dc and diffloop at 85 corners on the extracted n
 
 ## Design review
 
-The design review of the plan of fdota lists fourteen findings, DR1 to DR14. Their fixes, the test or run that covers each and its status are kept in Design review of fdota (section Findings).
+The design review of the plan of fdota lists fourteen findings, DR1 to DR14, and its review of the first block as built adds DR15 to DR19. Their fixes, the test or run that covers each and its status are kept in Design review of fdota (section Findings).
