@@ -13,6 +13,9 @@ wiring first_stage 67.7e-15 {Wiring on each first-stage output in the sign-off r
 wiring output 158e-15 {Wiring on each output in the sign-off run of 58e746d.}
 loss slew 1.6 {V/us lost to extraction at the worst slew corners, scratch step bench of the design review (DR19).}
 loss cmfb_pm 10 {Degrees of CMFB phase margin lost to extraction, scratch cmloop bench of the design review (DR19).}
+loss pm 2.6 {Degrees that the sign-off run of fab431c fell short of the plan at the worst pm corner, ss_2v97_125_rclow (60.71 against 63.28).}
+loss gbw 1.5 {MHz that the sign-off run of fab431c fell short of the plan at the worst gbw corner, ss_2v97_125 (24.57 against 26.03).}
+loss dc_gain 0.5 {dB that the sign-off run of fab431c fell short of the plan at the worst dc_gain corner, fs_2v97_125_rclow (101.85 against 102.31).}
 
 # Current mirrors
 mirror nfet {device MB1 width 5 L 1 fingers 2} {The unit finger of every nfet source. L 1 keeps the sinks and the tail at their current at 3.63 V (DR10).}

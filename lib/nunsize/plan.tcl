@@ -419,7 +419,7 @@ proc nunsize::plan::corner_figures {state sizes corner} {
 
     return [dict create idd_ua [expr {$supply * 1e6}] gain_db $gain gbw_mhz [expr {$gbw * 1e-6}] \
         pm_deg $pm slew_vus $slew gm1_us [expr {$gm(1) * 1e6}] gm2_us [expr {$gm(9) * 1e6}] \
-        rz_gm2 [expr {$R(RZA) * $gm(9)}] r_out [expr {$rOut}] rs $R(RSA) \
+        rz_gm2 [expr {$R(RZA) * $gm(9)}] inv_gm2_kohm [expr {1e-3 / $gm(9)}] r_out [expr {$rOut}] rs $R(RSA) \
         cm_error_mv [expr {$cmError * 1e3}] cm_margin $cmMargin i_me1b_ua [expr {$iME1B * 1e6}] \
         i_mx_ua [expr {$iMX * 1e6}] itail_ua [expr {$iPair * 1e6}] i2_ua [expr {$i2 * 1e6}] \
         c1_ff [expr {$c1 * 1e15}] c2_ff [expr {$c2 * 1e15}] cc_pf [expr {$C(CCA) * 1e12}] \
