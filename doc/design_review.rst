@@ -1,9 +1,9 @@
 Design review of fdota
 ======================
 
-This table takes its findings from Design review of the plan, numbered DR1 to DR14 as there. That document states that the plan was changed for each finding and that no requirement was eased. What the review itself did is described there, not here.
+This table takes its findings from Design review of the plan, numbered DR1 to DR14 as there, and DR15 to DR19 from its section Review of the first block as built. That document states that the plan was changed for each finding and that no requirement was eased. What the review itself did is described there, not here.
 
-A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status as of this issue. The covered findings (DR6 and DR10), and what the open rows of DR2, DR4, DR5, DR9 and DR13 name as done, rest on this issue's schematic and layout and on one sign-off run: ``.ci/run`` on a clean clone of commit 58e746d with an empty home folder, pinned to 2 cores, on 2026-12-25. In that run drc, lvs and pex passed, and the testbenches dc and diffloop ran at all 85 corners on the extracted netlist: supply_current 304.2 to 312.6 uA, dc_gain 96.03 to 110.95 dB, gbw 25.31 to 49.15 MHz and pm 63.39 to 85.42 deg, all met. That run failed only because three rows of ``signoff/pending`` (psrr, offset_sigma and swing, which are stretch rows with nothing failing under them) had to be removed, which the next commit did.
+A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status as of the sizing tool's first block: fdota sized by ``nunsize plan`` and written by ``nunsize emit``. The sign-off figures quoted below come from one run: ``.ci/run`` on a clean clone of commit 2232c08 with an empty home folder, pinned to 2 cores, on 2026-12-25. In that run drc, lvs and pex passed, and the testbenches dc and diffloop ran at all 85 corners on the extracted netlist: supply_current at most 272.1 uA, dc_gain at least 102.3 dB, gbw at least 25.46 MHz and pm at least 63.80 deg, all met.
 
 Findings
 --------
@@ -22,8 +22,8 @@ Findings
      - When the pair is fully steered, each Cc carries half the tail current, so each output slews at Itail/(2 Cc) and not at Itail/Cc. A block budgeted at Itail/Cc reaches about half its expected slew rate, and the proof would be off by a factor of 2 at every corner.
      - Breaks the slew row and the proof.
      - The single-ended rate Itail/(2 (Cc + Cgd2)) is budgeted and predicted, which needs Itail/Cc of 30 V/us or more. The proof compares single-ended figures.
-     - slew row at 85 corners, ``nunsize proof``
-     - open
+     - slew row at 85 corners, ``nunsize proof``, plan relation
+     - open (``nunsize plan`` sizes the tail for the single-ended rate Itail/(2 (Cc + Cgd2)) at the high-capacitance corners with the extraction loss of the spec, and prints it at every corner. The step bench and the proof are not built)
    * - DR2
      - In the feedback-factor-1 testbenches the block has a second stable state with the outputs at 0 V, the pair and the second stage off and the first-stage outputs at vdd. The CMFB can only lower the load current, so it cannot leave that state. The supply row still passes while gain, GBW, phase margin and cm_step fail.
      - Breaks binding rows.
@@ -35,13 +35,13 @@ Findings
      - Breaks the faults check.
      - ``nunsize emit`` is a designer command that writes the committed schematic. ``make netlist`` runs xschem only, and every fault build uses it. CI runs ``nunsize emit -check`` against a fresh plan.
      - sign-off faults check, emit check in CI
-     - open (``make netlist`` runs xschem only, the faults and the emit check are not built)
+     - open (``make netlist`` runs xschem only. ``make test``, which CI runs, runs ``nunsize emit -check`` against a fresh plan, and emit-3.x of the unit tests show it naming each changed size. The faults are not built)
    * - DR4
      - The phase-margin rule left out the first-stage node capacitance C1 and the drift of Rz. With a second-stage device over 200 um wide, p2 falls to about 1.25 GBW (about 54 deg at tt). At fs_2v97_125_rclow the zero moves into the right half-plane (about 50 deg).
      - Breaks the pm row.
      - p2 is computed as gm2 Cc / (C1 C2 + Cc (C1 + C2)), with C2 holding the load, the sense network and the drains. Rz stays at 1.3/gm2 or more at the slowest hot low-resistor corner (the sizing note of fdota gives about 1.6/gm2 there). The phase margin is sized to 60 deg at the worst corner.
-     - pm row at 85 corners, rz_sweep, ``nunsize proof``
-     - open (the pm row runs, rz_sweep and the proof are not built)
+     - pm row at 85 corners, rz_sweep, ``nunsize proof``, plan relation
+     - open (``nunsize plan`` computes the loop gain of the half circuit with C1 and C2 from the tables' capacitances, the wiring of the spec, Cgd of the second stage and Rz in series with Cc, and holds Rz at 1.7/gm2 or more at every corner. The pm row runs. The loop model is held against an ngspice AC run of the same circuit by plan-8.1. rz_sweep and the proof are not built)
    * - DR5
      - Every node of the CMFB loop lies inside fdota, and a probe inside the block would be an ideal element. The cmloop bench had no place to break the loop, so cmfb_pm could never be measured.
      - Breaks a binding row.
@@ -70,14 +70,14 @@ Findings
      - GBW was sized by gm1/(2 pi Cc) but is measured at the 0 dB crossing, which lies near 0.88 of it when p2 is 1.6 GBW. A block sized to the formula reads about 17.6 MHz at ss_2v97_125_rchigh.
      - Erodes margin, and breaks the gbw row if sized to the formula.
      - The crossing is predicted from the pole-zero model and sized to at least 22 MHz at the slow hot high-capacitance corners.
-     - gbw row at 85 corners, ``nunsize proof``
-     - open (the gbw row runs, the proof is not built)
+     - gbw row at 85 corners, ``nunsize proof``, plan relation
+     - open (``nunsize plan`` predicts the 0 dB crossing of its pole-zero model at every corner, and plan-8.1 holds that crossing against an ngspice AC run of the same circuit. The gbw row runs. The proof is not built)
    * - DR10
      - The supply current was budgeted at typical only. Sinks at L = 0.5 um carry 29 % more at 3.63 V, which turns 355 uA at typical into about 425 uA.
      - Breaks supply_current.
      - The tail and the sinks have L of 1 um or more. The budget is held at 3.63 V, ff and -40 C.
-     - supply_current row at 85 corners
-     - covered
+     - supply_current row at 85 corners, plan relation
+     - covered (the tail and the sinks have L = 1 um, ``nunsize plan`` predicts the supply current at every corner with the early voltage of each copy, and the supply_current row runs at 85 corners)
    * - DR11
      - ``alter`` of L inside one ngspice process keeps the model bin chosen when the device line was parsed. A pfet parsed at 0.5 um and altered to 2 um is 163 mV off in threshold.
      - Wrong tables, sizes and headroom.
@@ -102,6 +102,37 @@ Findings
      - The sources of every gain -1 testbench are centred on vcm.
      - step, cmstep and swing testbenches
      - open
+
+   * - DR15
+     - With the CMFB loop broken between cmsense and cmin in a circuit that feeds the outputs back to the inputs, the broken loop has a right-half-plane pole through the tail. T(1 Hz) sits at -180 deg with 35 to 44 dB at every corner, so a bench written like tb_diffloop stops on its phase check, and one that skips the check prints a margin that does not apply.
+     - Breaks cmfb_pm as measured.
+     - The cmloop bench holds the input common mode at vcm and feeds back only the differential part with ideal testbench sources. The closed loop of the real circuit is shown stable in the time domain by the cmstep and startup benches.
+     - cmloop bench and its unit test, cmstep and startup rows
+     - open (none of these benches is built)
+   * - DR16
+     - vbp follows vdd, so the current of MB2 and of M7 moves with vdd as a common-mode current, and MB6 adds a vdd-dependent current to the tail. The CMFB corrects it only through gm(ME1A). PSRR at 1 kHz is 43 to 47 dB on the schematic.
+     - Breaks the psrr stretch row by 23 to 27 dB.
+     - Cascode MB2, MB5 and MB6 and raise the CMFB transconductance at least twofold.
+     - rejection bench at 85 corners
+     - open (the bias devices are not cascoded yet and the rejection bench is not built)
+   * - DR17
+     - The common-mode operating point balances only when (I(M0) - I(MB6))/2 - I(M7) is about the CMFB's share, and the start-up branch fires once ME1B carries more than I(MX). No relation knew this split, and a schematic typed from its own size table would undo every size that ``nunsize emit`` writes.
+     - Breaks cm_step and startup once the tool moves the tail.
+     - ``nunsize plan`` sets M7 so that ME1A takes half of ME0 at typical, and checks at every corner that the split keeps 30 % of the CMFB range to both ends (the start-up threshold I(MX) and the whole of ME0). The schematic writer keeps no size table.
+     - plan tests, cmstep and startup rows
+     - open (the plan holds the split at every corner and ``xschem/draw_fdota.tcl`` takes its sizes from a sizes file. The cmstep and startup benches are not built)
+   * - DR18
+     - The thick-oxide nfet mismatch of the kit is 8.2 mV um per device, so a 20 um2 pair gives 2.6 mV of offset sigma, and 30 samples at tt gave 2.74 mV.
+     - Breaks the offset_sigma stretch row.
+     - The pair grows, and the plan predicts offset sigma from the kit's mismatch constants. The phase margin is checked again with the larger pair.
+     - offset bench (30 samples), plan prediction
+     - open (``nunsize plan`` reads the constants from the kit, predicts the pair and its loads, and sizes the pair to 64 um2 at L = 1 um, which it predicts at 1.64 mV. plan-10.1 holds the prediction against a hand calculation. The offset bench is not built)
+   * - DR19
+     - The static output common-mode error is +0.9 mV at tt on the schematic and -10.9 mV on the extracted netlist, so the layout takes up to 15 of the 20 mV of the cm_step and startup rows. Extraction also costs 8 to 10 deg of CMFB phase margin and 1.2 to 1.6 V/us of slew rate.
+     - Erodes binding margins.
+     - Trace the static error to the layout and mend it there. The plan carries the extracted wiring capacitance of the first-stage outputs and the outputs, with the run named, into its predictions.
+     - cmstep and startup rows, plan predictions against sign-off
+     - open (the spec carries the wiring capacitances and the losses, each naming its source, and Sizing of fdota sets the predictions beside the sign-off figures. The layout is not mended yet)
 
 Notes for the designers
 -----------------------

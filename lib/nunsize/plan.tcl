@@ -316,7 +316,9 @@ proc nunsize::plan::corner_figures {state sizes corner} {
     set m11 [op $state n $process $temp $L(M11A) $vcm 0 [expr {$i2 / $W(M11A)}]]
     set o1 [expr {$vdd - [dict get $m9 vgs]}]
 
-    # PMOS reference, its copies and the load bias
+    # PMOS reference, its copies and the load bias. The drains of MB5, MB2 and ME0
+    # are taken at fixed estimates (a VSG and a drop below vdd, a VGS below vcm),
+    # because they enter only through the early-voltage correction.
     set iMB5 [{*}$copyN $W(MB5) [expr {$vdd - 1.4}]]
     set vsdLoad [expr {$iMB5 * $R(RB1)}]
     set iMB2 [{*}$copyN $W(MB2) [expr {$vdd - 1.3}]]

@@ -77,7 +77,7 @@ and hold a table against a separate ngspice simulation with `bin/nunsize spot`. 
 
     bin/nunsize plan spec/fdota.tcl
 
-It prints every device's W, L, nf and current at the typical corner, and each predicted row at typical and at its worst corner with the aim and the limit. It writes `build/plan/fdota.sizes` (the sizes, and the values that the testbenches take from the plan) and `build/plan/fdota.expect` (every predicted figure at every corner of the limits file). A spec whose limits no design reaches fails with a line that starts with `infeasible:`, names the row and the best figure reached, and writes no sizes. A missing table is named with the `nunsize char` command that makes it. `make plan` runs it and prints its wall time. How the plan sizes fdota is described in Sizing of fdota.
+It prints every device's W, L, nf and current at the typical corner, and each predicted row at typical and at its worst corner with the aim and the limit. It writes `build/plan/fdota.sizes` (the sizes, and the values that the testbenches take from the plan) and `build/plan/fdota.expect` (every predicted figure at every corner of the limits file, 1/gm2 for the Rz sweep among them). A spec whose limits no design reaches fails with a line that starts with `infeasible:`, names the row and the best figure reached, and writes no sizes. A missing table is named with the `nunsize char` command that makes it. `make plan` runs it and prints its wall time. How the plan sizes fdota is described in Sizing of fdota.
 
 You write the planned sizes into the schematic with
 
@@ -91,7 +91,7 @@ which changes only the size attributes of `xschem/fdota.sch` and the plan's valu
 
 ### The spec file
 
-A spec file holds the design's own choices. Each statement is a key, its values and a reason, and the reason is required. Numbers are plain (2e-12, not 2p), lists are Tcl lists, and lines that start with `#` are comments. The limits and corners are read from the limits file and never typed into the spec.
+A spec file holds the design's own choices. Each statement is a key, its values and a reason, and the reason is required. Numbers are plain (2e-12, not 2p), lists are Tcl lists, and lines that start with `#` are comments. The limits and corners are read from the limits file and never typed into the spec. The limits path is relative to the folder that you run the plan from.
 
 | Key | Values | Meaning |
 |---|---|---|
@@ -157,16 +157,17 @@ CI calls `.ci/run`, which checks that every tool is present, installs tcllib and
 
 ## CI time
 
-CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit 3fd7e2b with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-25, while other work ran on other cores.
+CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit 2232c08 with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-25, while other work ran on other cores.
 
 | Step | Wall time |
 |---|---|
-| whole `.ci/run` | 1591 s |
-| `make char` (10 tables, target under 60 s) | 48 s |
-| `signoff run` | 1422 s |
-| checks of `signoff run`, as it prints them | spec 1422 s, pex 11 s, drc 8 s, lvs 2 s |
+| whole `.ci/run` | 2054 s |
+| `make char` (10 tables, target under 60 s) | 67 s |
+| `make plan` (target under 5 s) | 27.2 s |
+| `signoff run` | 1710 s |
+| checks of `signoff run`, as it prints them | spec 1709 s, pex 13 s, drc 11 s, lvs 4 s |
 
-The spec check (the testbenches dc and diffloop at 85 corners on the extracted netlist) takes almost all of it. Its time varies between runs of the same benches on this machine: 822 s in the run of commit f1000df, 1017 s in the run of commit 0ad72e8 and 1422 s in the run above. `make char` took 55 s in the run of commit 0ad72e8. `make char` and `make signoff` print their wall time, exit status and the number of cores on their last line, so every CI log records them. The benches not built yet and the CACE datasheet will add to this time.
+The spec check (the testbenches dc and diffloop at 85 corners on the extracted netlist) takes almost all of it. Its time varies between runs of the same benches on this machine, from 822 s in the run of commit f1000df to 2350 s in the run of commit fab431c, which ran while two other sign-off runs shared the machine. In the run above `make char` missed its target of 60 s by 7 s, where earlier runs took 48 to 56 s. `make plan` misses its target of 5 s, because loading the ten tables takes most of its time (listed as the miss plan-11.1). `make char`, `make plan` and `make signoff` print their wall time and exit status on their last line, so every CI log records them. The benches not built yet and the CACE datasheet will add to this time.
 
 ## Design review
 
