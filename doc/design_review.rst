@@ -65,7 +65,7 @@ Findings
      - Breaks the CI budget.
      - The full datasheet runs in ``make datasheet`` with the corner files that nunsize builds. CI runs ``nunsize verify`` at the typical corner only, and the README records the measured CI time.
      - measured CI time
-     - open (the README records 867 s for the whole CI run of commit f1000df on 2 cores, of which ``signoff run`` took 823 s, measured without the CACE datasheet and ``nunsize verify``, which are not built)
+     - open (the README records 2054 s for the whole CI run of commit 2232c08 on 2 cores, of which ``signoff run`` took 1710 s, measured without the CACE datasheet and ``nunsize verify``, which are not built)
    * - DR9
      - GBW was sized by gm1/(2 pi Cc) but is measured at the 0 dB crossing, which lies near 0.88 of it when p2 is 1.6 GBW. A block sized to the formula reads about 17.6 MHz at ss_2v97_125_rchigh.
      - Erodes margin, and breaks the gbw row if sized to the formula.
@@ -126,7 +126,7 @@ Findings
      - Breaks the offset_sigma stretch row.
      - The pair grows, and the plan predicts offset sigma from the kit's mismatch constants. The phase margin is checked again with the larger pair.
      - offset bench (30 samples), plan prediction
-     - open (``nunsize plan`` reads the constants from the kit, predicts the pair and its loads, and sizes the pair to 64 um2 at L = 1 um, which it predicts at 1.64 mV. plan-10.1 holds the prediction against a hand calculation. The offset bench is not built)
+     - open (``nunsize plan`` reads the constants from the kit, predicts the pair and its loads, and sizes the pair to 64 um2 at L = 1 um, which the plan of commit 2232c08 predicts at 1.64 mV. plan-10.1 holds the prediction against a hand calculation. The offset bench is not built)
    * - DR19
      - The static output common-mode error is +0.9 mV at tt on the schematic and -10.9 mV on the extracted netlist, so the layout takes up to 15 of the 20 mV of the cm_step and startup rows. Extraction also costs 8 to 10 deg of CMFB phase margin and 1.2 to 1.6 V/us of slew rate.
      - Erodes binding margins.

@@ -115,7 +115,7 @@ The plan of commit 2232c08 gives these sizes, with each device's current at the 
 | CSA | 7 | 7 | 0.1022 pF |
 | CSB | 7 | 7 | 0.1022 pF |
 
-Against the hand sizes of the first layout, the plan moves the second stage from 110 to 85 uA a side, the tail from 50 to 60 uA, Cc from 27 um to 30 um a side and the pair from 40 um x 0.5 um to 64 um x 1 um, and it sets MB4, MB3C and MB7 by current density. The supply current falls from about 310 uA to about 270 uA.
+Against the hand sizes of the first layout, the plan moves the second stage from 110 to 85 uA a side, the tail from 50 to 60 uA, Cc from 27 um to 30 um a side and the pair from 40 um x 0.5 um to 64 um x 1 um, and it sets MB4, MB3C and MB7 by current density. The signed-off supply current at its worst corner falls from 312.6 uA (the sign-off run of commit 58e746d) to 272.1 uA.
 
 ## A hand calculation at typical
 
