@@ -12,6 +12,12 @@ XSCHEM_TCL := set undo_type memory
 NETLIST := build/netlist/fdota.spice
 BENCHES := build/benches/tb_dc.spice build/benches/tb_diffloop.spice
 GDS := build/layout/fdota.gds
+EXTRACTED := build/signoff/fdota/netlists/fdota.spice
+
+# The extracted block's resistors, held to keep every bench run cheap
+RESISTOR_BUDGET := 3000
+# Each mirror's reference, whose source the others' sources are measured from
+MIRROR_REFERENCES := XMB1 XMB3 XME2A
 
 # Device tables, as the statement of work types the command
 CHAR_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
@@ -21,10 +27,10 @@ PLAN := build/plan/fdota.sizes
 SPEC := spec/fdota.tcl
 
 # Every target that shares its name with a folder must stay phony.
-.PHONY: all setup netlist layout char plots model-load plan emit emit-check signoff unit test clean
+.PHONY: all setup netlist layout char plots model-load plan emit emit-check signoff layout-check unit test clean
 
 # The whole flow from a fresh clone
-all: setup char plan emit-check netlist layout signoff
+all: setup char plan emit-check netlist layout signoff layout-check
 
 setup:
 	mkdir -p $(HOME)/.xschem build
@@ -98,10 +104,20 @@ signoff: netlist layout
 	echo "signoff run: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
 	exit $$status
 
+# Count the extracted resistors, measure the mirrors' source voltages at tt,
+# and hold the static output common mode within 3 mV of the schematic's at
+# every corner. It reads the netlist and the dc logs of the last sign-off run.
+layout-check:
+	tclsh layout/extraction.tcl count $(EXTRACTED) -budget $(RESISTOR_BUDGET)
+	tclsh layout/extraction.tcl sources -schematic $(NETLIST) -extracted $(EXTRACTED) \
+		-bench build/benches/tb_dc.spice -out build/layout-check/sources -references "$(MIRROR_REFERENCES)"
+	tclsh layout/extraction.tcl cm -limits signoff/fdota.limits.toml -bench build/benches/tb_dc.spice \
+		-signoff build/signoff/fdota/spec/dc -out build/layout-check/cm -limit 3
+
 unit: netlist char
 	tclsh tests/all.tcl
 
-test: setup char plan emit-check netlist layout unit signoff
+test: setup char plan emit-check netlist layout unit signoff layout-check
 
 clean:
 	rm -rf build

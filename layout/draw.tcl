@@ -15,6 +15,11 @@ namespace eval draw {
     variable spine_sides [dict create]
     variable spine_reach 0
     variable column_reach 0
+    variable owner ""
+    variable ring_cover 10
+    variable supply_stub 140
+    variable supply_track 400
+    variable supply_spine 400
 }
 
 proc draw::u {microns} {
@@ -47,6 +52,12 @@ proc draw::flush_cuts {} {
     set cuts {}
 }
 
+proc draw::mcon {x y} {
+    rect li [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    rect m1 [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
+    cut viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+}
+
 proc draw::via12 {x y} {
     rect m1 [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
     rect m2 [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
@@ -63,6 +74,17 @@ proc draw::via34 {x y} {
     rect m3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
     rect m4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
     cut via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+}
+
+# Paint a via over a whole area, which Magic cuts into an array. Use it
+# where supply current passes, because a single cut is several ohms.
+proc draw::via_area {kind x1 y1 x2 y2} {
+    set enclosures [dict create via12 {m1 8 m2 8 via1} via23 {m2 10 m3 10 via2} via34 {m3 18 m4 8 via3}]
+    set spec [dict get $enclosures $kind]
+    foreach {layer margin} [lrange $spec 0 3] {
+        rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    }
+    cut [lindex $spec 4] $x1 $y1 $x2 $y2
 }
 
 # Read a generated cell's rectangles by layer from its saved .mag
@@ -186,10 +208,25 @@ proc draw::tvia {device kind x y} {
     $kind [tx $device $x] [ty $device $y]
 }
 
+# Tie a ring to metal1 at the middle of its one contact strip, and run
+# metal1 along the strip to x
+proc draw::tie {device strip x} {
+    lassign $strip x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    tvia $device mcon $middle $y
+    trect $device m1 [expr {min($middle, $x) - 34}] [expr {$y - 34}] [expr {max($middle, $x) + 34}] [expr {$y + 34}]
+}
+
+proc draw::tvia_area {device kind x1 y1 x2 y2} {
+    via_area $kind [tx $device $x1] [ty $device $y1] [tx $device $x2] [ty $device $y2]
+}
+
 # Record a stub, the vertical wire up to the net's track
-proc draw::stub {row net x y {layer m3}} {
+proc draw::stub {row net x y {layer m3} {width 80}} {
     variable stubs
-    dict lappend stubs $row [list $net $x $y $layer]
+    variable owner
+    dict lappend stubs $row [list $net $x $y $layer $width $owner]
 }
 
 # Spread the stubs of one device around its origin
@@ -205,13 +242,14 @@ proc draw::slots {count} {
 # Draw a MOS transistor
 
 proc draw::mos_make {device} {
+    variable ring_cover
     set sizes [dict get $device sizes]
     set fingers [expr {[dict exists $sizes nf] ? int([dict get $sizes nf]) : 1}]
     single $device {m mult}
     set width [expr {[dict get $sizes W] / $fingers}]
     set def [generate [dict get $device name] [dict get $device model] [list \
         w [format %.3f $width] l [format %.3f [dict get $sizes L]] nf $fingers \
-        guard 1 topc 1 botc 0 full_metal 1 viagt 100 viagb 100]]
+        guard 1 glc 0 grc 0 gbc 0 tbcov $ring_cover topc 1 botc 0 full_metal 1 viagt 0 viagb 0]]
     set shapes [shapes $def]
 
     lassign [dict get $device nets] d g s b
@@ -236,7 +274,7 @@ proc draw::mos_wire {device row} {
     set stripes [columns [layer $shapes {mvndiffc mvpdiffc}]]
     set gates [layer $shapes {polycont}]
     set taps [lsort -integer -index 1 [layer $shapes {mvpsubdiffcont mvnsubdiffcont}]]
-    if {[llength $stripes] < 2 || [llength $gates] < 1 || [llength $taps] < 2} {
+    if {[llength $stripes] < 2 || [llength $gates] < 1 || [llength $taps] != 1} {
         error "$name: the generated cell lacks contacts"
     }
 
@@ -259,9 +297,7 @@ proc draw::mos_wire {device row} {
     set gy2 [expr {[lindex $gates 0 3] + 6}]
     set gatey [expr {$gy1 + 34}]
     set top [lindex $taps end]
-    set bottom [lindex $taps 0]
     set topy [expr {([lindex $top 1] + [lindex $top 3]) / 2}]
-    set bottomy [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2}]
 
     # Contact drains and sources on alternate stripes
     set dxs {}
@@ -277,7 +313,8 @@ proc draw::mos_wire {device row} {
     foreach x $sxs {tvia $device via12 $x $sy}
 
     # Take each net out at its own slot. Stubs only run upward, so a drain
-    # joins its gate on metal2 and a source its body through the bottom ring.
+    # joins its gate on metal2.
+    variable supply_stub
     set groups [dict get $device groups]
     foreach net [dict keys $groups] x [slots [dict size $groups]] {
         set terminals [dict get $groups $net]
@@ -297,17 +334,17 @@ proc draw::mos_wire {device row} {
             tvia $device via23 $x $dy
             stub $row $net [tx $device $x] [ty $device $dy]
         } elseif {"b" in $terminals} {
-            trect $device m1 [expr {min([lindex $top 0], $x - 34)}] [expr {[lindex $top 1] - 6}] \
-                [expr {max([lindex $top 2], $x + 34)}] [expr {[lindex $top 3] + 6}]
+            tie $device $top $x
             tvia $device via12 $x $topy
             tvia $device via23 $x $topy
-            stub $row $net [tx $device $x] [ty $device $topy]
             if {"s" in $terminals} {
+                # Take the source straight up from its bar and tie the ring
+                # to that stub, so that no source current runs through the ring
                 lappend sxs $x
-                trect $device m1 [expr {min([lindex $bottom 0], $x - 34)}] [expr {[lindex $bottom 1] - 6}] \
-                    [expr {max([lindex $bottom 2], $x + 34)}] [expr {[lindex $bottom 3] + 6}]
-                trect $device m2 [expr {$x - 40}] $bottomy [expr {$x + 40}] $sy
-                tvia $device via12 $x $bottomy
+                tvia_area $device via23 [expr {$x - 100}] [expr {$sy - 30}] [expr {$x + 100}] [expr {$sy + 30}]
+                stub $row $net [tx $device $x] [ty $device $sy] m3 $supply_stub
+            } else {
+                stub $row $net [tx $device $x] [ty $device $topy]
             }
         } else {
             lappend sxs $x
@@ -337,10 +374,18 @@ proc draw::single {device keys} {
 # with its first node on the right
 
 proc draw::res_make {device} {
+    variable ring_cover
     set sizes [dict get $device sizes]
     single $device {m mult}
+
+    # Contact the ring on the side that ends up on top
+    if {[dict get $device turn]} {
+        set contacts [list glc 1 grc 0 gtc 0 gbc 0 rlcov $ring_cover]
+    } else {
+        set contacts [list glc 0 grc 0 gtc 1 gbc 0 tbcov $ring_cover]
+    }
     set def [generate [dict get $device name] [dict get $device model] [list \
-        l [format %.3f [dict get $sizes L]] guard 1 full_metal 1 viagt 100]]
+        l [format %.3f [dict get $sizes L]] guard 1 {*}$contacts full_metal 1 viagt 0]]
     set shapes [shapes $def]
 
     # Turn the shapes as place turns the cell
@@ -363,7 +408,7 @@ proc draw::res_wire {device row} {
     set shapes [dict get $device shapes]
     set ends [layer $shapes {xpolycontact}]
     set taps [lsort -integer -index 1 [layer $shapes {psubdiffcont mvpsubdiffcont}]]
-    if {[llength $ends] != 2 || [llength $taps] < 2} {
+    if {[llength $ends] != 2 || [llength $taps] != 1} {
         error "[dict get $device name]: the generated resistor lacks contacts"
     }
     lassign [dict get $device nets] first second body
@@ -380,7 +425,7 @@ proc draw::res_wire {device row} {
             tvia $device via23 $x $y
             stub $row $net [tx $device $x] [ty $device $y]
         }
-        trect $device m1 [lindex $top 0] [expr {[lindex $top 1] - 6}] [lindex $top 2] [expr {[lindex $top 3] + 6}]
+        tie $device $top 0
         tvia $device via12 0 $ringy
         tvia $device via23 0 $ringy
         stub $row $body [tx $device 0] [ty $device $ringy]
@@ -401,7 +446,7 @@ proc draw::res_wire {device row} {
     stub $row $second [tx $device $slot_pitch] [ty $device $by]
 
     set x [expr {-$slot_pitch}]
-    trect $device m1 [expr {$x - 34}] [expr {[lindex $top 1] - 6}] [lindex $top 2] [expr {[lindex $top 3] + 6}]
+    tie $device $top $x
     tvia $device via12 $x $ringy
     tvia $device via23 $x $ringy
     stub $row $body [tx $device $x] [ty $device $ringy]
@@ -443,6 +488,7 @@ proc draw::cap_wire {device row} {
 proc draw::channel {row y power} {
     variable stubs
     variable rows
+    variable supply_track
     set nets [dict create]
     foreach one [expr {[dict exists $stubs $row] ? [dict get $stubs $row] : {}}] {
         lassign $one net x
@@ -495,7 +541,7 @@ proc draw::channel {row y power} {
     set y [expr {$y + [u 1.0]}]
     set placed {}
     foreach group $tracks {
-        set width [expr {[lindex $group 0] in $power ? [u 1.0] : [u 0.4]}]
+        set width [expr {[lindex $group 0] in $power ? $supply_track : [u 0.4]}]
         set y [expr {$y + $width / 2}]
         foreach net $group {
             lappend placed [list $net $y $width]
@@ -518,6 +564,7 @@ proc draw::side {xs} {
 proc draw::spines {edge power} {
     variable stubs
     variable rows
+    variable supply_spine
     set where [dict create]
     set xs [dict create]
     foreach entry $rows {
@@ -550,7 +597,7 @@ proc draw::spines {edge power} {
         set x [expr {$edge + [u 1.5]}]
         foreach key $list {
             set net [lindex $key 0]
-            set width [expr {$net in $power ? [u 1.2] : [u 0.4]}]
+            set width [expr {$net in $power ? $supply_spine : [u 0.4]}]
             set x [expr {$x + $width / 2}]
             dict lappend spines $net [list [expr {$sign * $x}] $width]
             set x [expr {$x + $width / 2 + [u 0.6]}]
@@ -584,7 +631,9 @@ proc draw::reset {edge power} {
     set cuts {}
 }
 
-proc draw::route {edge power ports} {
+# Label each port at the stub of the device that pins lists for it, or
+# else at the left end of its lowest track
+proc draw::route {edge power ports pins} {
     variable stubs
     variable rows
     set spines [spines $edge $power]
@@ -603,27 +652,39 @@ proc draw::route {edge power ports} {
             }]
             if {[dict exists $spines $net]} {
                 foreach spine [dict get $spines $net] {
-                    lappend list [lindex $spine 0]
-                    via23 [lindex $spine 0] $y
-                    via34 [lindex $spine 0] $y
+                    lassign $spine x spine_width
+                    lappend list $x
+                    junction $x $y $spine_width $width
                     dict lappend levels $net $y
                 }
             }
             set x1 [expr {[tcl::mathfunc::min {*}$list] - 40}]
             set x2 [expr {[tcl::mathfunc::max {*}$list] + 40}]
             rect m2 $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
-            if {$net in $ports && $net ni $labelled} {
-                lappend labelled $net
+            if {$net ni $ports || $net in $labelled} continue
+            if {[dict exists $pins $net]} {
+                set at [lsearch -inline -index 5 [lsearch -all -inline -index 0 [dict get $stubs $row] $net] [dict get $pins $net]]
+                if {$at eq ""} continue
+                set x [lindex $at 1]
+                port_label $net [expr {$x - 40}] [expr {$y - $width / 2}] [expr {$x + 40}] [expr {$y + $width / 2}]
+            } else {
                 port_label $net $x1 [expr {$y - $width / 2}] [expr {$x1 + 80}] [expr {$y + $width / 2}]
             }
+            lappend labelled $net
         }
         foreach one [dict get $stubs $row] {
-            lassign $one net x y layer
+            lassign $one net x y layer stub_width
             set top [dict get $ys $net]
+            set half [expr {$stub_width / 2}]
             if {$layer eq "m4"} {
-                rect m4 [expr {$x - 40}] $y [expr {$x + 40}] [expr {$top + 40}]
+                rect m4 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$top + 40}]
                 via34 $x $top
                 via23 $x $top
+            } elseif {$stub_width > 80} {
+                rect m3 [expr {$x - $half}] [expr {$y - 40}] [expr {$x + $half}] [expr {$top + 40}]
+                set track_half [expr {[lindex [lsearch -inline -index 0 $placed $net] 2] / 2}]
+                via_area via23 [expr {$x - $half + 10}] [expr {$top - $track_half + 20}] \
+                    [expr {$x + $half - 10}] [expr {$top + $track_half - 20}]
             } else {
                 rect m3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$top + 40}]
                 via23 $x $top
@@ -641,10 +702,26 @@ proc draw::route {edge power ports} {
     }
     foreach net $ports {
         if {$net ni $labelled} {
+            if {[dict exists $pins $net]} {
+                error "port $net has no stub of [dict get $pins $net] to label"
+            }
             error "port $net has no track to label"
         }
     }
     return $spines
+}
+
+# Join a track to a spine, with a via array where both are wide
+proc draw::junction {x y spine_width track_width} {
+    if {$spine_width <= 80 || $track_width <= 80} {
+        via23 $x $y
+        via34 $x $y
+        return
+    }
+    set dx [expr {$spine_width / 2 - 20}]
+    set dy [expr {$track_width / 2 - 20}]
+    via_area via23 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    via_area via34 [expr {$x - $dx + 10}] [expr {$y - $dy + 10}] [expr {$x + $dx - 10}] [expr {$y + $dy - 10}]
 }
 
 proc draw::port_label {net x1 y1 x2 y2} {
@@ -819,26 +896,25 @@ proc draw::pair_draw {pair row y0} {
         [list $rx1 [expr {$ry2 - $ring}] $rx2 $ry2 h] \
         [list $rx1 $ry1 [expr {$rx1 + $ring}] $ry2 v] \
         [list [expr {$rx2 - $ring}] $ry1 $rx2 $ry2 v]]
+    # Contact the diffusion to local interconnect all round, and that to
+    # metal1 only where the ring is tied, which keeps the extraction small
     foreach side $sides {
         lassign $side x1 y1 x2 y2 direction
         rect mvpsd $x1 $y1 $x2 $y2
         if {$direction eq "h"} {
             set yc [expr {($y1 + $y2) / 2}]
             rect li $x1 [expr {$yc - 33}] $x2 [expr {$yc + 33}]
-            rect m1 $x1 [expr {$yc - 30}] $x2 [expr {$yc + 30}]
             cut mvpsc [expr {$x1 + $ring + 40}] [expr {$yc - 17}] [expr {$x2 - $ring - 40}] [expr {$yc + 17}]
-            cut mcon [expr {$x1 + $ring + 40}] [expr {$yc - 17}] [expr {$x2 - $ring - 40}] [expr {$yc + 17}]
         } else {
             set xc [expr {($x1 + $x2) / 2}]
             rect li [expr {$xc - 33}] $y1 [expr {$xc + 33}] $y2
-            rect m1 [expr {$xc - 30}] $y1 [expr {$xc + 30}] $y2
             cut mvpsc [expr {$xc - 17}] [expr {$y1 + $ring + 40}] [expr {$xc + 17}] [expr {$y2 - $ring - 40}]
-            cut mcon [expr {$xc - 17}] [expr {$y1 + $ring + 40}] [expr {$xc + 17}] [expr {$y2 - $ring - 40}]
         }
     }
     set ring_y [expr {$ry2 - $c}]
     set body [lindex $nets_a 3]
     foreach x [list [expr {-$x_ring}] $x_ring] {
+        mcon $x $ring_y
         via12 $x $ring_y
         via23 $x $ring_y
         stub $row $body $x $ring_y

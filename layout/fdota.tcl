@@ -15,8 +15,8 @@ set floorplan {
     {center {XMB7 XMB2 XMB1 XM0 XMB5 XME0 XRB1} sides {}}
     {center {PAIR} sides {{XM3A XM3B} {XME1A XME1B}}}
     {center {} sides {{XRZA XRZB} {XCSA XCSB} {XCCA XCCB}}}
-    {center {} sides {{XM5A XM5B} {XM7A XM7B} {XM8A XM8B}}}
-    {center {XMB3 XMB3C XMB4 XMB6 XME2A XMX} sides {{XMSA XMSB} {XM9A XM9B}}}
+    {center {XMX XMB3 XME2A XMB6} sides {{XM7A XM7B} {XM8A XM8B}}}
+    {center {XMB3C XMB4} sides {{XM5A XM5B} {XMSA XMSB} {XM9A XM9B}}}
 }
 # Stand long mirror pairs upright outside the spines, from the block bottom
 set columns {{XRSA XRSB}}
@@ -24,6 +24,9 @@ set columns {{XRSA XRSB}}
 set turned {XRB1 XRB2}
 set pair {XM1A XM1B}
 set power {vdd vss}
+# Pin the outputs where the common-mode sense taps them, so that no output
+# current runs between the sense and the pin, and ibias at its diode
+set pins {outp XRSA outn XRSB ibias XMB1}
 
 # Exit with exit, because quit returns status 0
 proc fail {message} {
@@ -32,7 +35,7 @@ proc fail {message} {
 }
 
 proc build {} {
-    global netlist_path out_dir floorplan pair power columns
+    global netlist_path out_dir floorplan pair power columns pins
 
     # Remove the old GDS, so that a failed run leaves none
     file delete -force [file join $out_dir fdota.gds]
@@ -63,6 +66,14 @@ proc build {} {
             error "$netlist_path: no device $name, which the floorplan places"
         }
     }
+    foreach {net name} $pins {
+        if {$net ni $ports} {
+            error "pin $net is not a port of $netlist_path"
+        }
+        if {$name ni $planned} {
+            error "pin $net names $name, which the floorplan does not place"
+        }
+    }
 
     file mkdir $out_dir
     set draw::scratch [file normalize [file join $out_dir cells]]
@@ -81,7 +92,7 @@ proc build {} {
     set draw::dry 0
     set edge [rows $netlist]
 
-    draw::route $edge $power $ports
+    draw::route $edge $power $ports $pins
     draw::flush_cuts
 
     # Write the GDS
@@ -175,6 +186,7 @@ proc rows {netlist} {
         set wells {}
         foreach entry $placed {
             if {[dict get $entry kind] eq "pair"} {
+                set draw::owner [dict get $entry a name]
                 set top [expr {max($top, [draw::pair_draw $entry $index $y])}]
                 continue
             }
@@ -182,6 +194,7 @@ proc rows {netlist} {
             set entry [dict merge $entry [dict create y [expr {$y - $y1}]]]
             draw::place [dict get $entry name] [dict get $entry def] [dict get $entry x] [dict get $entry y] \
                 [dict get $entry flip] [dict get $entry turn]
+            set draw::owner [dict get $entry name]
             draw::[dict get $entry kind]_wire $entry $index
             set top [expr {max($top, [dict get $entry y] + $y2)}]
             if {[dict exists $entry shapes nwell]} {
@@ -237,6 +250,7 @@ proc stand {netlist waiting row top last} {
                 y [expr {$bottom - $y1}] flip [expr {$sign > 0}]]]
             draw::place [dict get $entry name] [dict get $entry def] [dict get $entry x] [dict get $entry y] \
                 [dict get $entry flip] [dict get $entry turn]
+            set draw::owner [dict get $entry name]
             draw::[dict get $entry kind]_wire $entry $row
         }
         set draw::column_reach [expr {$x + $half + 2 * $draw::gap}]

@@ -245,6 +245,33 @@ test layout_sizes-3.4 {a multiplier of 2 on a device fails the layout with its l
     removeDirectory layout_multiplier
 } -result {{1 {54: XCCA: MF other than 1 is not drawn} 0} {1 {52: XRZA: m other than 1 is not drawn} 0} {1 {44: XM9A: m other than 1 is not drawn} 0}}
 
+test layout_sizes-3.5 {a pin at a device that the floorplan does not place fails the layout and leaves no GDS} -setup {
+    set folder [makeDirectory layout_pin]
+    set copy [file join $folder layout]
+    file mkdir $copy
+    foreach path [glob [file join $root layout *.tcl]] {
+        file copy $path $copy
+    }
+    exec patch -s -d $copy -p0 < [file join $cases layout_pin_unplaced.patch]
+} -body {
+    progress "drawing with ibias pinned at a device that is not placed"
+    global env
+    set env(FDOTA_NETLIST) [file join $cases layout_sizes_fdota.spice]
+    set env(FDOTA_LAYOUT_DIR) $folder
+    try {
+        set here [pwd]
+        cd $root
+        set failed [catch {magic_run [file join $copy fdota.tcl]} message]
+    } finally {
+        cd $here
+        unset env(FDOTA_NETLIST) env(FDOTA_LAYOUT_DIR)
+    }
+    list $failed [string match "*pin ibias names XMB9, which the floorplan does not place*" $message] \
+        [file exists [file join $folder fdota.gds]]
+} -cleanup {
+    removeDirectory layout_pin
+} -result {1 1 0}
+
 cleanupTests
 if {$::tcltest::testSingleFile} {
     file delete -force [configure -tmpdir]

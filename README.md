@@ -127,7 +127,7 @@ Draw the layout with
 
     make layout
 
-Magic reads every size from the block netlist and writes `build/layout/fdota.gds`. Because the layout follows the netlist, a new plan reaches the layout through `nunsize emit` and `make netlist`.
+Magic reads every size from the block netlist and writes `build/layout/fdota.gds`. Because the layout follows the netlist, a new plan reaches the layout through `nunsize emit` and `make netlist`. How the supply and bias wiring is drawn, and what it does to the extraction, is described in Layout of fdota (`doc/layout.md`).
 
 Sign off the block with
 
@@ -136,6 +136,12 @@ Sign off the block with
 This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, which checks DRC, LVS and extraction, then runs the testbenches dc and diffloop at every corner on the extracted netlist. A whole run takes minutes, so you may want to start it in the background. The report is written to `build/signoff/fdota/report.json`.
 
 The last line of the output is the verdict. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` exits with status 0 but only says that everything that failed is on the list of open items.
+
+After a sign-off run, check the extracted block with
+
+    make layout-check
+
+This reads the extracted netlist and the dc logs that the sign-off run left, and runs `layout/extraction.tcl` three times. `count` prints the resistors and nodes of each net and fails when the netlist holds more than 3,000 resistors, the budget that keeps a bench run cheap. `sources` runs tb_dc once at tt on the extracted netlist and prints the source voltage of every device of the mirrors of MB1, MB3 and ME2A and its shift from the reference. `cm` runs tb_dc on the schematic at every corner, as drawn and finger by finger, and fails when the wiring (the extracted static output common mode less the finger-by-finger schematic's) differs by more than 3 mV at any corner. It also prints how far the fingers alone move the schematic's figure. It took 76 s of wall time on 2 cores after the scratch sign-off run of Layout of fdota.
 
 ## Open items and listed misses
 
@@ -149,7 +155,7 @@ Run the whole check with
 
     make test
 
-This sets up, builds the device tables, plans the block and holds the committed schematic against the plan (`make emit-check`), builds the netlists and the layout, runs the unit tests and then the full `signoff run`. It fails when any of these fail. The unit tests read the tables that `make char` has just built. `make` runs the same flow without the unit tests.
+This sets up, builds the device tables, plans the block and holds the committed schematic against the plan (`make emit-check`), builds the netlists and the layout, runs the unit tests, the full `signoff run` and then `make layout-check`. It fails when any of these fail. The unit tests read the tables that `make char` has just built. `make` runs the same flow without the unit tests.
 
 The unit tests alone run with `tclsh tests/all.tcl`. It runs every `tests/*.test` file and prints `N passed, N failed` as its last line. The run fails on a failing test that `tests/misses` does not list, and also on a listed miss whose test now passes or no longer exists.
 
