@@ -105,14 +105,18 @@ signoff: netlist layout
 	exit $$status
 
 # Count the extracted resistors, measure the mirrors' source voltages at tt,
-# and hold the static output common mode within 3 mV of the schematic's at
-# every corner. It reads the netlist and the dc logs of the last sign-off run.
+# and hold the wiring's share of the static output common-mode error within
+# 3 mV at every corner. It reads the netlist and the dc logs of the last
+# sign-off run.
 layout-check:
-	tclsh layout/extraction.tcl count $(EXTRACTED) -budget $(RESISTOR_BUDGET)
+	@start=$$(date +%s); status=0; \
+	tclsh layout/extraction.tcl count $(EXTRACTED) -budget $(RESISTOR_BUDGET) && \
 	tclsh layout/extraction.tcl sources -schematic $(NETLIST) -extracted $(EXTRACTED) \
-		-bench build/benches/tb_dc.spice -out build/layout-check/sources -references "$(MIRROR_REFERENCES)"
+		-bench build/benches/tb_dc.spice -out build/layout-check/sources -references "$(MIRROR_REFERENCES)" && \
 	tclsh layout/extraction.tcl cm -limits signoff/fdota.limits.toml -bench build/benches/tb_dc.spice \
-		-signoff build/signoff/fdota/spec/dc -out build/layout-check/cm -limit 3
+		-signoff build/signoff/fdota/spec/dc -out build/layout-check/cm -limit 3 || status=$$?; \
+	echo "make layout-check: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
+	exit $$status
 
 unit: netlist char
 	tclsh tests/all.tcl

@@ -132,7 +132,7 @@ Findings
      - Erodes binding margins.
      - Trace the static error to the layout and mend it there. The plan carries the extracted wiring capacitance of the first-stage outputs and the outputs, with the run named, into its predictions.
      - cmstep and startup rows, plan predictions against sign-off, ``make layout-check`` and tests/extraction.test
-     - open (the spec carries the wiring capacitances and the losses, each naming its source, and Sizing of fdota sets the predictions beside the sign-off figures. The layout is mended as Layout of fdota describes: ``make layout-check`` holds the wiring's share of the static output common-mode error within 3 mV at all 85 corners, and it was 0.038 mV at most in the scratch sign-off run there, against 11.37 mV in the CI run of 8120bfb. Up to 8.1 mV between the extracted block and the schematic as drawn remain at the fs and sf corners, because the kit shifts the threshold of a device of many fingers by less than that of its fingers drawn apart. The cmstep and startup benches, and the CMFB phase margin and slew rate on the extracted netlist, are not measured yet)
+     - open (the spec carries the wiring capacitances and the losses, each naming its source, and Sizing of fdota sets the predictions beside the sign-off figures. The layout is mended as Layout of fdota describes: ``make layout-check`` holds the wiring's share of the static output common-mode error within 3 mV at all 85 corners, and it was 0.038 mV at most in the CI run of 777c0ce, against 11.37 mV in the CI run of 8120bfb. Up to 8.1 mV between the extracted block and the schematic as drawn remain at the fs and sf corners, because the kit shifts the threshold of a device of many fingers by less than that of its fingers drawn apart. The cmstep and startup benches, and the CMFB phase margin and slew rate on the extracted netlist, are not measured yet)
 
 Notes for the designers
 -----------------------

@@ -185,7 +185,7 @@ proc extraction::count_command {arguments} {
     }
     puts [format "%-12s %9d %7d" total [dict get $result resistors] [dict get $result nodes]]
     if {$budget ne "" && [dict get $result resistors] > $budget} {
-        fail "extraction: [dict get $result resistors] resistors, over the budget of $budget"
+        fail "count: [dict get $result resistors] resistors, over the budget of $budget"
     }
     if {$budget ne ""} {
         puts "extraction: [dict get $result resistors] resistors, within the budget of $budget"

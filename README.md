@@ -141,7 +141,7 @@ After a sign-off run, check the extracted block with
 
     make layout-check
 
-This reads the extracted netlist and the dc logs that the sign-off run left, and runs `layout/extraction.tcl` three times. `count` prints the resistors and nodes of each net and fails when the netlist holds more than 3,000 resistors, the budget that keeps a bench run cheap. `sources` runs tb_dc once at tt on the extracted netlist and prints the source voltage of every device of the mirrors of MB1, MB3 and ME2A and its shift from the reference. `cm` runs tb_dc on the schematic at every corner, as drawn and finger by finger, and fails when the wiring (the extracted static output common mode less the finger-by-finger schematic's) differs by more than 3 mV at any corner. It also prints how far the fingers alone move the schematic's figure. It took 76 s of wall time on 2 cores after the scratch sign-off run of Layout of fdota.
+This reads the extracted netlist and the dc logs that the sign-off run left, and runs `layout/extraction.tcl` three times. `count` prints the resistors and nodes of each net and fails when the netlist holds more than 3,000 resistors, the budget that keeps a bench run cheap. `sources` runs tb_dc once at tt on the extracted netlist and prints the source voltage of every device of the mirrors of MB1, MB3 and ME2A and its shift from the reference. `cm` runs tb_dc on the schematic at every corner, as drawn and finger by finger, and fails when the wiring (the extracted static output common mode less the finger-by-finger schematic's) differs by more than 3 mV at any corner. It also prints how far the fingers alone move the schematic's figure. It prints its wall time on its last line (71 s on 2 cores in a scratch run after a sign-off run of the layout of commit 777c0ce).
 
 ## Open items and listed misses
 
@@ -163,17 +163,17 @@ CI calls `.ci/run`, which checks that every tool is present, installs tcllib and
 
 ## CI time
 
-CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit 2232c08 with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-25, while other work ran on other cores.
+CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit 777c0ce with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-25.
 
 | Step | Wall time |
 |---|---|
-| whole `.ci/run` | 2054 s |
-| `make char` (10 tables, target under 60 s) | 67 s |
-| `make plan` (target under 5 s) | 27.2 s |
-| `signoff run` | 1710 s |
-| checks of `signoff run`, as it prints them | spec 1709 s, pex 13 s, drc 11 s, lvs 4 s |
+| whole `.ci/run` | 762 s |
+| `make char` (10 tables, target under 60 s) | 48 s |
+| `make plan` (target under 5 s) | 17.8 s |
+| `signoff run` | 424 s |
+| checks of `signoff run`, as it prints them | spec 423 s, pex 7 s, drc 6 s, lvs 2 s |
 
-The spec check (the testbenches dc and diffloop at 85 corners on the extracted netlist) takes almost all of it. Its time varies between runs of the same benches on this machine, from 822 s in the run of commit f1000df to 2350 s in the run of commit fab431c, which ran while two other sign-off runs shared the machine. In the run above `make char` missed its target of 60 s by 7 s, where earlier runs took 48 to 56 s. `make plan` misses its target of 5 s, because loading the ten tables takes most of its time (listed as the miss plan-11.1). `make char`, `make plan` and `make signoff` print their wall time and exit status on their last line, so every CI log records them. The benches not built yet and the CACE datasheet will add to this time.
+The spec check (the testbenches dc and diffloop at 85 corners on the extracted netlist) still takes most of it. It took 1,292 s in the CI run of commit 8120bfb, before the supply wiring of the layout was mended and the extracted netlist shrank from 15,758 to 2,626 resistors (Layout of fdota). One run of dc at tt now takes about 3.4 s of CPU and one of diffloop about 5.9 s. Its time varies between runs of the same benches on this machine, by up to 60 % for one deck. `make plan` misses its target of 5 s, because loading the ten tables takes most of its time (listed as the miss plan-11.1). `make char`, `make plan`, `make signoff` and `make layout-check` print their wall time and exit status on their last line, so every CI log records them. `make layout-check` was not timed in the run above, and took 71 s in a scratch run. The benches not built yet and the CACE datasheet will add to this time.
 
 ## Design review
 
