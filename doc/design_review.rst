@@ -47,7 +47,7 @@ Findings
      - Breaks a binding row.
      - fdota has the pins cmsense and cmin, which every testbench and every parent strap together. The cmloop bench places its probe between them.
      - cmfb_pm row, LVS ports
-     - open (LVS checks both ports, the cmloop bench is not built)
+     - covered (LVS checks both ports. tb_cmloop places Tian's probe between them and measures cmfb_pm at all 85 corners on the extracted netlist, 57.75 deg at worst at sf_2v97_125_rclow in a scratch sign-off run of the cmloop bench)
    * - DR6
      - With 90 to 120 uA in the second stage and an uncascoded first stage, gain and phase margin exclude each other. A second stage at L = 1 um makes C1 too large, and at L = 0.5 um the two stages give about 78 dB against 80 dB.
      - Breaks dc_gain or pm.
@@ -89,7 +89,7 @@ Findings
      - Breaks the flow if the fault expects the slew row.
      - None for the slew row, because it is out of reach by physics. cc_halved is one fault entry that must fail the pm row.
      - sign-off faults check (pm)
-     - open
+     - covered (the fault cc_halved fails spec:pm, 42.48 deg at ss_2v97_125_rclow with 49 of 85 corners under 55 deg, in a scratch sign-off run of the faults. No fault entry expects the slew row)
    * - DR13
      - An input pair drawn ABBA over BAAB maps A onto A under a mirror about the vertical axis. The first-stage outputs then cannot be routed as mirror images, and the 2 % symmetry check could pass only by tuning wires.
      - Minor, own check.
@@ -101,14 +101,14 @@ Findings
      - Breaks step, cmstep and swing.
      - The sources of every gain -1 testbench are centred on vcm.
      - step, cmstep and swing testbenches
-     - open
+     - open (tb_step centres both drives on vcm and runs at all 85 corners. The cmstep and swing benches are not built)
 
    * - DR15
      - With the CMFB loop broken between cmsense and cmin in a circuit that feeds the outputs back to the inputs, the broken loop has a right-half-plane pole through the tail. T(1 Hz) sits at -180 deg with 35 to 44 dB at every corner, so a bench written like tb_diffloop stops on its phase check, and one that skips the check prints a margin that does not apply.
      - Breaks cmfb_pm as measured.
      - The cmloop bench holds the input common mode at vcm and feeds back only the differential part with ideal testbench sources. The closed loop of the real circuit is shown stable in the time domain by the cmstep and startup benches.
      - cmloop bench and its unit test, cmstep and startup rows
-     - open (none of these benches is built)
+     - open (tb_cmloop holds the inputs at vcm with ideal sources that feed back only the differential part and keeps its phase check at 1 Hz. cmloop-4.1 shows that the loop with the outputs fed straight back is refused at -180 deg, and cmloop-3.1 holds the probe against an inductor-broken loop. The cmstep and startup benches are not built)
    * - DR16
      - vbp follows vdd, so the current of MB2 and of M7 moves with vdd as a common-mode current, and MB6 adds a vdd-dependent current to the tail. The CMFB corrects it only through gm(ME1A). PSRR at 1 kHz is 43 to 47 dB on the schematic.
      - Breaks the psrr stretch row by 23 to 27 dB.

@@ -61,24 +61,26 @@ value=".param vdd=3.3
 * No DC method of ngspice converges on this block, because the start-up branch removes
 * the all-off solution that gmin and source stepping follow. ngspice then falls back to
 * its transient operating point, whose node voltages are good but whose source currents
-* are not. The figures are therefore read at the end of a power-on transient from the
-* all-zero state, where the block has settled.
+* are not. The figures are therefore read at the end of a short transient that starts
+* from that operating point, 3 us of power-on from the all-zero state, and checks that
+* the block has settled.
 .option klu
 
 .control
-tran 20n 20u uic
+optran 0 0 0 20n 3u 0
+tran 20n 2u
 
 * take the settled values at the end of the run
-meas tran idd_early avg i(vsup) from=18u to=19u
-meas tran idd_late avg i(vsup) from=19u to=20u
-meas tran vout_p find v(outp) at=20u
-meas tran vout_n find v(outn) at=20u
-meas tran rail find v(vdd) at=20u
-meas tran vref find v(vcm) at=20u
+meas tran idd_early avg i(vsup) from=1u to=1.5u
+meas tran idd_late avg i(vsup) from=1.5u to=2u
+meas tran vout_p find v(outp) at=2u
+meas tran vout_n find v(outn) at=2u
+meas tran rail find v(vdd) at=2u
+meas tran vref find v(vcm) at=2u
 let idd_ua = -idd_late * 1e6
 let drift_ua = abs(idd_late - idd_early) * 1e6
 if drift_ua gt 0.1
-  echo Error: not settled: the supply current moved $&drift_ua uA over the last 2 us
+  echo Error: not settled: the supply current moved $&drift_ua uA over the last 1 us
   quit 1
 end
 

@@ -121,7 +121,7 @@ Write the netlists from the schematics with
 
     make netlist
 
-This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice` and `build/benches/tb_diffloop.spice`. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
+This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice`, `tb_diffloop.spice`, `tb_cmloop.spice` and `tb_step.spice`. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
 
 Draw the layout with
 
@@ -133,7 +133,23 @@ Sign off the block with
 
     make signoff
 
-This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, which checks DRC, LVS and extraction, then runs the testbenches dc and diffloop at every corner on the extracted netlist. A whole run takes minutes, so you may want to start it in the background. The report is written to `build/signoff/fdota/report.json`.
+This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, which checks DRC, LVS and extraction, then runs the testbenches below at every corner on the extracted netlist, and plants each fault of the sign-off file in a copy of the project to see that its row catches it. A whole run takes minutes, so you may want to start it in the background. The report is written to `build/signoff/fdota/report.json`.
+
+| Testbench | Circuit | Figures (row) |
+|---|---|---|
+| dc | outputs fed back to the inputs, settled from a transient operating point | `idd_ua` (supply_current), `cm_error_mv` |
+| diffloop | outputs fed back to the inputs, loop broken by Tian's probe at both feedback wires | `gain_db` (dc_gain), `gbw_mhz` (gbw), `pm_deg` (pm) |
+| cmloop | input common mode held at vcm by ideal sources that feed back only the differential part, CMFB loop broken by Tian's probe between `cmsense` and `cmin` | `gain_db`, `ugf_mhz`, `pm_deg` (cmfb_pm) |
+| step | gain -1 with 30 kohm resistors, drives centred on vcm, a 2 V differential step up and then down | `slew_vus` (slew), `slew_rise_vus`, `slew_fall_vus`, `settle_rise_ns`, `settle_fall_ns` |
+
+Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow).
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| cc_halved | `tests/faults/cc_halved.patch`, CCA and CCB at 30 x 15 um | pm (the slew row cannot catch it, because a smaller Cc slews faster) |
+| m2_width_third | `tests/faults/m2_width_third.patch`, M11A and M11B at a third of their width | pm |
+
+Each fault's build remakes the netlist and the layout (`make netlist layout`), so the row is measured on the faulted block's own extraction.
 
 The last line of the output is the verdict. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` exits with status 0 but only says that everything that failed is on the list of open items.
 
