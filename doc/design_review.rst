@@ -47,7 +47,7 @@ Findings
      - Breaks a binding row.
      - fdota has the pins cmsense and cmin, which every testbench and every parent strap together. The cmloop bench places its probe between them.
      - cmfb_pm row, LVS ports
-     - covered (LVS checks both ports. tb_cmloop places Tian's probe between them and measures cmfb_pm at all 85 corners on the extracted netlist, 57.75 deg at worst at sf_2v97_125_rclow in a scratch sign-off run of the cmloop bench)
+     - covered (LVS checks both ports. tb_cmloop places Tian's probe between them and measures cmfb_pm at all 85 corners on the extracted netlist, 57.75 deg at worst at sf_2v97_125_rclow in the CI run of d722f85)
    * - DR6
      - With 90 to 120 uA in the second stage and an uncascoded first stage, gain and phase margin exclude each other. A second stage at L = 1 um makes C1 too large, and at L = 0.5 um the two stages give about 78 dB against 80 dB.
      - Breaks dc_gain or pm.
@@ -89,7 +89,7 @@ Findings
      - Breaks the flow if the fault expects the slew row.
      - None for the slew row, because it is out of reach by physics. cc_halved is one fault entry that must fail the pm row.
      - sign-off faults check (pm)
-     - covered (the fault cc_halved fails spec:pm, 42.48 deg at ss_2v97_125_rclow with 49 of 85 corners under 55 deg, in a scratch sign-off run of the faults. No fault entry expects the slew row)
+     - covered (the fault cc_halved fails spec:pm, 42.48 deg at ss_2v97_125_rclow with 49 of 85 corners under 55 deg, in the CI run of d722f85. No fault entry expects the slew row)
    * - DR13
      - An input pair drawn ABBA over BAAB maps A onto A under a mirror about the vertical axis. The first-stage outputs then cannot be routed as mirror images, and the 2 % symmetry check could pass only by tuning wires.
      - Minor, own check.

@@ -179,17 +179,31 @@ CI calls `.ci/run`, which checks that every tool is present, installs tcllib and
 
 ## CI time
 
-CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit 777c0ce with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-25.
+CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit d722f85 with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-25.
 
 | Step | Wall time |
 |---|---|
-| whole `.ci/run` | 762 s |
-| `make char` (10 tables, target under 60 s) | 48 s |
-| `make plan` (target under 5 s) | 17.8 s |
-| `signoff run` | 424 s |
-| checks of `signoff run`, as it prints them | spec 423 s, pex 7 s, drc 6 s, lvs 2 s |
+| whole `.ci/run` | 900 s |
+| `make char` (10 tables, target under 60 s) | 42 s |
+| `make plan` (target under 5 s) | 17.4 s |
+| `signoff run` | 602 s |
+| checks of `signoff run`, as it prints them | spec 344 s, faults 258 s, pex 6 s, drc 6 s, lvs 2 s |
+| `make layout-check` | 44 s |
 
-The spec check (the testbenches dc and diffloop at 85 corners on the extracted netlist) still takes most of it. It took 1,292 s in the CI run of commit 8120bfb, before the supply wiring of the layout was mended and the extracted netlist shrank from 15,758 to 2,626 resistors (Layout of fdota). One run of dc at tt now takes about 3.4 s of CPU and one of diffloop about 5.9 s. Its time varies between runs of the same benches on this machine, by up to 60 % for one deck. `make plan` misses its target of 5 s, because loading the ten tables takes most of its time (listed as the miss plan-11.1). `make char`, `make plan`, `make signoff` and `make layout-check` print their wall time and exit status on their last line, so every CI log records them. `make layout-check` was not timed in the run above, and took 71 s in a scratch run. The benches not built yet and the CACE datasheet will add to this time.
+Every testbench runs at all 85 corners on the extracted netlist, so the CPU time of one run is a figure of the testbench. The table gives the CPU seconds of one run at tt_3v30_27, on the decks that the sign-off run of d722f85 wrote, with the sign-off run's ngspice settings, pinned to one core, median of five scratch runs. "Before" is the same testbench in the CI run of 418949a.
+
+| Testbench | Before | CPU s of one run |
+|---|---|---|
+| dc | 2.81 | 1.23 |
+| diffloop | 5.26 | 2.16 |
+| cmloop | not built | 2.18 |
+| step | not built | 1.77 |
+
+dc and diffloop got cheaper because each analysis repeats ngspice's transient operating point, which now runs 3 us (dc) and 2 us (diffloop) in place of 20 us and 10 us, and because diffloop sweeps 20 points a decade in place of 50. Their figures moved by 0.26 % at most over the 85 corners (gbw at sf_2v97_m40_rclow), and supply_current not at all, against the CI run of 418949a. The extracted netlist itself was made smaller before (Layout of fdota).
+
+The whole table is projected from these figures as follows. The six testbenches not built are taken at the cost of the nearest built one: cmstep and startup at about 2 s like step, noise and rejection at 2.2 s like diffloop, swing at 2 s, and offset as 30 samples of dc at typical. The nine that run at every corner then cost about 17.7 s of CPU a corner, 1,510 s over 85 corners, and offset adds 37 s, so the spec check would take about 770 s on 2 cores. The two faults built took 258 s; the four faults of the statement of work would take about 500 s, because cmfb_inverted simulates cm_step and outputs_shorted needs only LVS. With the 300 s of the other steps, the whole CI run would take about 1,600 s, 27 minutes: inside the 45-minute budget and just over the 25-minute aim. The faults are the largest share (about a third), and among the testbenches cmloop and diffloop cost the most per run. The time of one deck varies by up to 60 % between runs on this machine.
+
+`make plan` misses its target of 5 s, because loading the ten tables takes most of its time (listed as the miss plan-11.1). `make char`, `make plan`, `make signoff` and `make layout-check` print their wall time and exit status on their last line, so every CI log records them.
 
 ## Design review
 

@@ -139,7 +139,7 @@ The plan's figures and the sign-off figures of the CI run of commit 2232c08, at 
 
 Over all 85 corners the signed-off figure lies within these distances of the plan's: dc_gain from 1.2 dB below to 3.2 dB above, GBW from 4.2 % below to 1.4 % above, phase margin from 2.2 deg below to 0.5 deg above, and the supply current 4.5 to 6.9 uA below (the plan is pessimistic there). At the worst corner of each row the two are within 0.6 dB, 0.7 %, 0.1 deg and 6.7 uA. These agreements include the losses that the spec takes from the sign-off run of commit fab431c, whose sizes differ from these in the second stage, Rz and the sense resistors.
 
-The slew rate is not measured, because its testbench is not built. The plan predicts 11.52 V/us at fs_2v97_m40_rchigh after the 1.6 V/us loss. The scratch step bench of the design review measured 10.36 V/us on the hand sizes at that corner, where the same relation predicts 11.60 V/us, so the relation may read about 1.2 V/us high, and the slew row has to be confirmed by the step bench.
+The plan predicts 11.52 V/us at fs_2v97_m40_rchigh after the 1.6 V/us loss. The step testbench measured 9.99 V/us there in the CI run of commit d722f85, the one corner of 85 below the 10 V/us limit (the row stays open in `signoff/pending`). The relation reads high, because about 5 uA of M0's current comes from the bias branch of MB6, MB7 and RB2 and never reaches the pair, and because the tail node's capacitance supplies part of M0's current while an output rises, so the rising edges are 13 to 18 % slower than the falling ones. On the schematic at tt the relation gives 16.23 V/us against 12.22 V/us measured on the rising edge and 14.11 V/us on the falling one (tests/step.test). The plan's slew relation has not been corrected yet.
 
 The static output common-mode error (the cm_error_mv figure of the dc testbench, which is not a row) lies between -19.04 and -10.05 mV over the 85 corners of the same run, against -15.3 to -7.6 mV for the hand sizes in the design review. The plan predicts -2.4 mV at typical on the schematic, where the hand sizes gave +0.9 mV, because the nearest whole number of M7 fingers leaves M8 about 1 uA short of the CMFB's share. The rest of the error comes from the layout (finding DR19), whose repair is a separate issue. The cm_step and startup rows (20 mV) are not measured yet.
 
