@@ -298,49 +298,33 @@ proc extraction::figure {text name where} {
     return [expr {double($value)}]
 }
 
-# Run decks, at most jobs at once, and return each one's output
+# Run decks, at most jobs at once, and return each one's exit status and
+# output. The runs go through the job procedures of nunsize char.
 proc extraction::run_decks {decks jobs} {
-    variable state
+    upvar #0 nunsize::char::state state
     array unset state
+    set state(running) 0
     set waiting $decks
-    set running 0
+    set started {}
     set outputs [dict create]
-    while {[llength $waiting] > 0 || $running > 0} {
-        while {[llength $waiting] > 0 && $running < $jobs} {
+    while {[llength $waiting] > 0 || $state(running) > 0} {
+        while {[llength $waiting] > 0 && $state(running) < $jobs} {
             lassign [lindex $waiting 0] key folder
             set waiting [lrange $waiting 1 end]
-            set channel [open [list | ngspice -b [file join $folder deck.spice] 2>@1] r]
-            fconfigure $channel -blocking 0
-            set state(text,$key) ""
-            fileevent $channel readable [list extraction::collect $key $channel]
-            incr running
+            set state(log,$key) ""
+            set channel [nunsize::char::start [dict create folder $folder]]
+            fileevent $channel readable [list nunsize::char::collect $key $channel]
+            incr state(running)
+            lappend started $key
         }
-        vwait extraction::state(changed)
-        foreach name [array names state done,*] {
-            set key [string range $name 5 end]
-            unset state($name)
-            incr running -1
-            dict set outputs $key [list $state(status,$key) $state(text,$key)]
+        vwait nunsize::char::state(changed)
+        foreach key $started {
+            if {[info exists state(status,$key)] && ![dict exists $outputs $key]} {
+                dict set outputs $key [list $state(status,$key) $state(log,$key)]
+            }
         }
     }
     return $outputs
-}
-
-proc extraction::collect {key channel} {
-    variable state
-    append state(text,$key) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
-    }
-    set state(status,$key) $status
-    set state(done,$key) 1
-    set state(changed) 1
 }
 
 # Hold the extracted static output common mode against the schematic's

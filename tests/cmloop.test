@@ -22,79 +22,7 @@ proc progress {text} {
     flush stdout
 }
 
-# Return a built file, or fail with the make target that builds it
-proc built {path} {
-    global root
-    if {![file isfile $path]} {
-        set target [string range $path [string length $root/] end]
-        error "$path is missing: run make $target first"
-    }
-    return $path
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-# Make a run folder with the kit's .spiceinit and one thread
-proc run_folder {name} {
-    global benches
-    set init [read_text [built [file join $benches .spiceinit]]]
-    set lines [split [string trimright $init \n] \n]
-    if {"set num_threads=1" ni $lines} {
-        lappend lines "set num_threads=1"
-    }
-    set folder [makeDirectory $name]
-    write_text [file join $folder .spiceinit] [join $lines \n]\n
-    return $folder
-}
-
-# Copy a built file into a run folder, patched by a case when one is named
-proc copy_into {folder path {case ""}} {
-    global cases
-    set copy [file join $folder [file tail $path]]
-    file copy -force [built $path] $copy
-    if {$case ne ""} {
-        set patchFile [file join $cases $case]
-        if {![file isfile $patchFile]} {
-            error "$patchFile is missing"
-        }
-        if {[catch {exec patch --batch --forward --fuzz=0 --no-backup-if-mismatch --silent \
-                $copy $patchFile 2>@1} message]} {
-            error "$case does not apply to [file tail $path]: $message"
-        }
-    }
-    return $copy
-}
-
-# Return the sorted device cards of fdota, continuation lines joined
-proc block_cards {path} {
-    set text [string map [list "\n+" " "] [read_text $path]]
-    set cards {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq "fdota"} {
-            set inside 1
-        } elseif {$inside && $first eq ".ends"} {
-            return [lsort $cards]
-        } elseif {$inside && [string match {[a-z]*} $first]} {
-            lappend cards [join $words " "]
-        }
-    }
-    error "$path: no complete .subckt fdota"
-}
+source [file join $tests benchlib.tcl]
 
 # Write the bench's copy of fdota as fdota.spice, and its model and parameter
 # lines as corner.spice, for a deck of the project's own
@@ -118,81 +46,6 @@ proc write_block_and_corner {folder bench} {
         error "[file tail $bench]: no model includes before .control"
     }
     write_text [file join $folder corner.spice] [join $lines \n]\n
-}
-
-# Run one deck in its own folder, return its exit status and output
-proc ngspice_run {deck} {
-    set here [pwd]
-    cd [file dirname $deck]
-    try {
-        set status 0
-        if {[catch {exec timeout 600 ngspice -b [file tail $deck] 2>@1} output options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                error "ngspice did not run on [file tail $deck]: $output"
-            }
-            set status [lindex $code 2]
-            regsub {\n?child process exited abnormally$} $output {} output
-        }
-    } finally {
-        cd $here
-    }
-    return [list $status $output]
-}
-
-# Return the first Error line of an output, or ""
-proc error_line {output} {
-    foreach line [split $output \n] {
-        if {[string match Error:* $line]} {
-            return $line
-        }
-    }
-    return ""
-}
-
-# Return the named figures of a run that must pass, or fail with the end of its log.
-# Tcl reads nan and inf as doubles, so a figure must be a plain decimal number.
-proc passing_figures {run names} {
-    lassign $run status output
-    set tail [join [lrange [split [string trimright $output \n] \n] end-5 end] \n]
-    if {$status != 0 || [error_line $output] ne ""} {
-        error "ngspice exited $status:\n$tail"
-    }
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([a-z_]+)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    set figures [dict create]
-    foreach name $names {
-        if {![dict exists $values $name]
-                || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} [dict get $values $name]]} {
-            error "no number printed for $name:\n$tail"
-        }
-        dict set figures $name [dict get $values $name]
-    }
-    return $figures
-}
-
-# Describe a run that must fail: its exit and its first Error line
-proc failing_run {run} {
-    lassign $run status output
-    set line [error_line $output]
-    progress "exit $status, [expr {$line eq "" ? "no Error line" : $line}]"
-    return [list [expr {$status == 0 ? "exit 0" : "exit non-zero"}] $line]
-}
-
-# Return the figures out of their bounds, as text
-proc out_of_bounds {figures bounds} {
-    set misses {}
-    foreach {name low high} $bounds {
-        set value [dict get $figures $name]
-        if {$value < $low || $value > $high} {
-            lappend misses "$name = $value, outside $low to $high"
-        }
-    }
-    return $misses
 }
 
 # Run the bench patched by a case whose one parameter the test sets: the case's
@@ -236,10 +89,10 @@ proc bench_figures {folder} {
     return $figures
 }
 
-test cmloop-1.1 {a missing bench deck fails and names the make target that builds it} -body {
+test cmloop-1.1 {a missing bench deck fails and names the step that builds it} -body {
     catch {built [file join $benches tb_none.spice]} message
     set message
-} -match glob -result "*/tb_none.spice is missing: run make build/benches/tb_none.spice first"
+} -match glob -result "*/tb_none.spice is missing: run make netlist first"
 
 test cmloop-1.2 {the bench carries the block netlist's devices unchanged} -body {
     set block [block_cards [built $netlist]]
