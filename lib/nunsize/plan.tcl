@@ -736,11 +736,11 @@ proc nunsize::plan::derive {state choice} {
         dict set sizes $name [dict create L $rsLength]
     }
     foreach name {CCA CCB} {
-        dict set sizes $name [dict create W $side L $side]
+        dict set sizes $name [dict create W $side L $side MF $plates]
     }
     set capacitor [dict get $spec sense capacitor]
     foreach name {CSA CSB} {
-        dict set sizes $name [dict create W [dict get $capacitor W] L [dict get $capacitor L]]
+        dict set sizes $name [dict create W [dict get $capacitor W] L [dict get $capacitor L] MF 1]
     }
     dict for {name size} [dict get $spec size] {
         dict set sizes $name $size
@@ -846,7 +846,7 @@ proc nunsize::plan::size_block {state} {
     set side [expr {min($side, $nunsize::passive::largestSide)}]
     set ccHigh [nunsize::passive::capacitance $passives high $side $side]
     set tail [expr {int(ceil((2 * $ccHigh * $slewAim * 1e6 + $iMB6) / $unitN))}]
-    set choice [dict create side $side tail $tail sink $tail rzLength 10.0 rsLength 100.0 \
+    set choice [dict create side $side plates 1 tail $tail sink $tail rzLength 10.0 rsLength 100.0 \
         pairWidth [expr {10.0 * [dict get $pair nf]}] \
         densityN [density $state n [dict get $spec cascode nfet L] [dict get $spec cascode nfet gmid] 1.2 0.9] \
         densityP [density $state p [dict get $spec cascode pfet L] [dict get $spec cascode pfet gmid] 0.8 0.4] \
@@ -1098,17 +1098,13 @@ proc nunsize::plan::sizes_text {state cell sizes} {
     foreach name [concat [dict keys $devices] [dict keys $resistors] $capacitors] {
         set record {}
         dict for {key value} [dict get $sizes $name] {
-            lappend record $key [expr {$key eq "nf" ? int($value) : [format %g $value]}]
+            lappend record $key [expr {$key in {nf MF} ? int($value) : [format %g $value]}]
         }
         lappend lines [list device $name $record]
     }
-    lappend lines "# Testbench sources and loads"
-    foreach bench {tb_dc tb_diffloop} {
-        lappend lines [list bench $bench iref [list value "dc [spice_number [dict get $spec ibias]]"]]
-        foreach load {C1 C2} {
-            lappend lines [list bench $bench $load [list value [spice_number [dict get $spec load]]]]
-        }
-    }
+    lappend lines "# Testbench values, written into every testbench of the cell"
+    lappend lines [list testbench cload [spice_number [dict get $spec load]]]
+    lappend lines [list testbench iref [spice_number [dict get $spec ibias]]]
     return [join $lines \n]\n
 }
 
