@@ -152,3 +152,134 @@ proc nunsize::kit::mismatch {name} {
     }
     return $value
 }
+
+# Return the change of |Vth| of a device of a total width against the unit
+# device of the tables, at a process corner. The kit's corner models shift
+# Vth by a factor that falls with the total width (delvto of the device's
+# subcircuit), so a wide copy of a narrow reference carries a few percent
+# more or less than its ratio at the corners that shift Vth.
+proc nunsize::kit::vth_shift {name corner length width} {
+    variable unitWidth
+    variable shifts
+    set key [list $name $corner $length $width]
+    if {[info exists shifts] && [dict exists $shifts $key]} {
+        return [dict get $shifts $key]
+    }
+    set record [device $name]
+    set model [dict get $record model]
+    set expression [delvto_expression $model]
+    set corners [corner_parameters $corner]
+    set parameters [dict get $expression parameters]
+    set values {}
+    foreach size [list $width $unitWidth] {
+        lappend values [evaluate_expression [dict get $expression text] \
+            [dict merge $corners $parameters [dict create l [expr {double($length)}] w [expr {double($size)}] mult 1.0]] \
+            "delvto of $model"]
+    }
+    lassign $values wide unit
+    set shift [expr {[dict get $record polarity] * ($wide - $unit)}]
+    dict set shifts $key $shift
+    return $shift
+}
+
+# Return the delvto expression of a device's subcircuit and the expressions
+# of the subcircuit's own parameters
+proc nunsize::kit::delvto_expression {model} {
+    variable delvto
+    if {[info exists delvto] && [dict exists $delvto $model]} {
+        return [dict get $delvto $model]
+    }
+    set path [file join [root] libs.tech combined continuous models_fet.spice]
+    if {![file isfile $path]} {
+        nunsize::fail "the PDK has no $path, which holds the corner shifts of Vth"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Join continuation lines, then read the subcircuit
+    set text [string map [list "\n+" " "] $text]
+    set inside 0
+    set parameters [dict create]
+    set found ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$model\\s" $line]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            break
+        }
+        foreach {- parameter value} [regexp -all -inline {(\w+)\s*=\s*\{([^\}]*)\}} $line] {
+            if {[string tolower $parameter] eq "delvto"} {
+                set found $value
+            } elseif {[string match -nocase swx_* $parameter]} {
+                dict set parameters [string tolower $parameter] "($value)"
+            }
+        }
+    }
+    if {$found eq ""} {
+        nunsize::fail "$path: no delvto in the subcircuit $model"
+    }
+    set result [dict create text $found parameters $parameters]
+    dict set delvto $model $result
+    return $result
+}
+
+# Return the .param values of a process corner's parameter files that shift
+# Vth, with corner_factor at 1
+proc nunsize::kit::corner_parameters {corner} {
+    set values [dict create]
+    foreach line [split [corner_models $corner] \n] {
+        if {![regexp -nocase {^\.include\s+"?([^"]+)"?$} $line -> file] || ![string match *parameters_fet* $file]} {
+            continue
+        }
+        set channel [open $file r]
+        set text [read $channel]
+        close $channel
+        foreach {- parameter value} [regexp -all -inline -nocase {\.param\s+(sw_vth0_\w+)\s*=\s*\{?([^\}\n]*)\}?} $text] {
+            dict set values [string tolower $parameter] "([string map -nocase {corner_factor 1.0} $value])"
+        }
+    }
+    if {[dict size $values] == 0} {
+        nunsize::fail "corner '$corner': no parameter file of the section sets a Vth shift (sw_vth0_*)"
+    }
+    return $values
+}
+
+# Evaluate a SPICE expression with named values. Monte Carlo terms (AGAUSS,
+# the mismatch switch and the _mc shifts) are 0; any other unknown name fails.
+proc nunsize::kit::evaluate_expression {text values what} {
+    set text [string tolower $text]
+    regsub -all {agauss\([^()]*\)} $text 0.0 text
+    for {set depth 0} {$depth < 10} {incr depth} {
+        set names [lsort -unique [regexp -all -inline {\m[a-z_][a-z0-9_]*\M} $text]]
+        set changed 0
+        foreach name $names {
+            if {$name in {sqrt exp log abs min max pow}} {
+                continue
+            }
+            if {[dict exists $values $name]} {
+                set value [dict get $values $name]
+            } elseif {[string match *_mc $name] || $name in {mismatch_factor mc_mm_switch mc_pr_switch}} {
+                set value 0.0
+            } elseif {[string match sw_mm_* $name]} {
+                set value 0.0
+            } else {
+                nunsize::fail "$what: unknown name '$name' in $text"
+            }
+            set text [regsub -all "\\m$name\\M" $text $value]
+            set changed 1
+        }
+        if {!$changed} {
+            break
+        }
+    }
+    if {[catch {expr $text} value] || ![nunsize::finite $value]} {
+        nunsize::fail "$what: cannot evaluate $text"
+    }
+    return [expr {double($value)}]
+}

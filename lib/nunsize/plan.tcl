@@ -4,9 +4,9 @@ namespace eval nunsize::plan {
     # Keys of a spec file: the words that follow the key, before the reason
     variable keys {
         limits 1 load 1 ibias 1 margin 1 wiring 2 loss 2 mirror 2 copies 1 cmfb 1
-        pair 1 cascode 2 stage2 1 bias 1 cc 1 rz 1 sense 1 size 2
+        pair 1 cascode 2 stage2 1 bias 1 cc 1 rz 1 sense 1 step 1 size 2
     }
-    variable required {limits load ibias margin mirror copies cmfb pair cascode stage2 bias cc rz sense}
+    variable required {limits load ibias margin mirror copies cmfb pair cascode stage2 bias cc rz sense step}
 
     # Fields of the dict-valued keys: name and whether it may be a list
     variable fields {
@@ -14,11 +14,12 @@ namespace eval nunsize::plan {
         cmfb    {gain 1 share 1 margin 1}
         pair    {L 1 nf 1 step 1 gmid 2}
         cascode {L 1 gmid 1 nf 1 bias_nf 1}
-        stage2  {L 1 gmid 1 nf 1}
+        stage2  {L 1 gmid 2 nf 1}
         bias    {vds_pair 1 vsd_load 1}
         cc      {min 1 max 1 step 1}
         rz      {ratio 1 least 1}
         sense   {ratio 1 capacitor 0}
+        step    {feedback 1 drive 1}
         size    {W 1 L 1 nf 1}
     }
 
@@ -106,7 +107,7 @@ proc nunsize::plan::read_spec {path} {
             }
             wiring - loss {
                 lassign $values name value
-                set names [dict get {wiring {first_stage output} loss {slew cmfb_pm pm gbw dc_gain}} $key]
+                set names [dict get {wiring {first_stage output tail cascode mirror} loss {slew cmfb_pm pm gbw dc_gain}} $key]
                 if {$name ni $names} {
                     nunsize::fail "$where: $key names [join $names { or }], not '$name'"
                 }
@@ -149,7 +150,7 @@ proc nunsize::plan::read_spec {path} {
             nunsize::fail "$path: no $key given"
         }
     }
-    foreach net {first_stage output} {
+    foreach net {first_stage output tail cascode mirror} {
         if {![dict exists $spec wiring $net]} {
             nunsize::fail "$path: no wiring $net given (0 for none)"
         }
@@ -253,7 +254,7 @@ proc nunsize::plan::table_device {polarity} {
 
 # Look up one device at a current density, with the bias rounded so that
 # nearby biases share a look-up
-proc nunsize::plan::op {state polarity process temp length vds vsb idw} {
+proc nunsize::plan::op {state polarity process temp length vds vsb idw {width ""}} {
     variable cache
     set vds [expr {max(0.05, round($vds * 200) / 200.0)}]
     set vsb [expr {max(0.0, round($vsb * 200) / 200.0)}]
@@ -263,7 +264,31 @@ proc nunsize::plan::op {state polarity process temp length vds vsb idw} {
         dict set cache $key [nunsize::table::at_current [dict get $state tables] [table_device $polarity] \
             $process $length $temp $vds $vsb $idw]
     }
-    return [dict get $cache $key]
+    set point [dict get $cache $key]
+
+    # Move VGS and Vth by the corner's Vth shift of this width against the unit device
+    if {$width ne ""} {
+        set shift [nunsize::kit::vth_shift [table_device $polarity] $process $length \
+            [expr {round($width * 1e8) / 100.0}]]
+        dict set point vgs [expr {[dict get $point vgs] + $shift}]
+        dict set point vth [expr {[dict get $point vth] + $shift}]
+    }
+    return $point
+}
+
+# Return the current density of a mirror copy at the reference's VGS and its
+# own VDS, by Newton steps in the log of the current from a guess
+proc nunsize::plan::copy_density {state polarity process temp length width vgs vds guess} {
+    set density $guess
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set point [op $state $polarity $process $temp $length $vds 0 $density $width]
+        set error [expr {$vgs - [dict get $point vgs]}]
+        if {abs($error) < 2e-4} {
+            break
+        }
+        set density [expr {$density * exp(max(-1.0, min(1.0, $error * [dict get $point gm_id])))}]
+    }
+    return $density
 }
 
 # Return the figures of every corner of the limits file
@@ -297,23 +322,25 @@ proc nunsize::plan::corner_figures {state sizes corner} {
         set R($name) [nunsize::passive::resistance $passives [kind_of $name] $res $temp [size $sizes $name L]]
     }
     foreach name {CCA CSA} {
-        set C($name) [nunsize::passive::capacitance $passives $cap [size $sizes $name W] [size $sizes $name L]]
+        set C($name) [expr {[nunsize::passive::capacitance $passives $cap [size $sizes $name W] [size $sizes $name L]] \
+            * [plates $sizes $name]}]
     }
 
     # Reference diode and the nfet copies, with their early voltages
     set density [expr {$ibias / $W(MB1)}]
-    set ref [op $state n $process $temp $L(MB1) 1.0 0 $density]
-    set ref [op $state n $process $temp $L(MB1) [dict get $ref vgs] 0 $density]
+    set ref [op $state n $process $temp $L(MB1) 1.0 0 $density $W(MB1)]
+    set ref [op $state n $process $temp $L(MB1) [dict get $ref vgs] 0 $density $W(MB1)]
     set vgsRef [dict get $ref vgs]
     set earlyN [expr {[dict get $ref gm_gds] / [dict get $ref gm_id]}]
-    set copyN [list apply {{ibias wRef vgsRef early width vds} {
-        expr {$ibias * $width / $wRef * (1 + $vds / $early) / (1 + $vgsRef / $early)}
-    }} $ibias $W(MB1) $vgsRef $earlyN]
+    set copyN [list apply {{state process temp length ibias wRef vgsRef early width vds} {
+        set guess [expr {$ibias / $wRef * (1 + $vds / $early) / (1 + $vgsRef / $early)}]
+        expr {$width * [nunsize::plan::copy_density $state n $process $temp $length $width $vgsRef $vds $guess]}
+    }} $state $process $temp $L(MB1) $ibias $W(MB1) $vgsRef $earlyN]
 
     # Second stage
     set i2 [{*}$copyN $W(M11A) $vcm]
-    set m9 [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$i2 / $W(M9A)}]]
-    set m11 [op $state n $process $temp $L(M11A) $vcm 0 [expr {$i2 / $W(M11A)}]]
+    set m9 [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$i2 / $W(M9A)}] $W(M9A)]
+    set m11 [op $state n $process $temp $L(M11A) $vcm 0 [expr {$i2 / $W(M11A)}] $W(M11A)]
     set o1 [expr {$vdd - [dict get $m9 vgs]}]
 
     # PMOS reference, its copies and the load bias. The drains of MB5, MB2 and ME0
@@ -323,7 +350,7 @@ proc nunsize::plan::corner_figures {state sizes corner} {
     set vsdLoad [expr {$iMB5 * $R(RB1)}]
     set iMB2 [{*}$copyN $W(MB2) [expr {$vdd - 1.3}]]
     set i7 [expr {$iMB2 * $W(M7A) / $W(MB3)}]
-    set m7 [op $state p $process $temp $L(M7A) $vsdLoad 0 [expr {$i7 / $W(M7A)}]]
+    set m7 [op $state p $process $temp $L(M7A) $vsdLoad 0 [expr {$i7 / $W(M7A)}] $W(M7A)]
     set earlyP [expr {[dict get $m7 gm_gds] / [dict get $m7 gm_id]}]
     set iMB6 [expr {$iMB2 * $W(MB6) / $W(MB3)}]
     set iMX [expr {$iMB2 * $W(MX) / $W(MB3)}]
@@ -337,19 +364,19 @@ proc nunsize::plan::corner_figures {state sizes corner} {
         if {$iPair <= 0} {
             nunsize::fail "at $process, [format %g $vdd] V, [format %g $temp] C the tail carries no more than the cascode bias"
         }
-        set m1 [op $state n $process $temp $L(M1A) $vdsPair [expr {max($tail, 0.0)}] [expr {$iPair / 2 / $W(M1A)}]]
+        set m1 [op $state n $process $temp $L(M1A) $vdsPair [expr {max($tail, 0.0)}] [expr {$iPair / 2 / $W(M1A)}] $W(M1A)]
         set tail [expr {$vcm - [dict get $m1 vgs]}]
     }
     set n1 [expr {$tail + $vdsPair}]
-    set m3 [op $state n $process $temp $L(M3A) [expr {$o1 - $n1}] $n1 [expr {$iPair / 2 / $W(M3A)}]]
+    set m3 [op $state n $process $temp $L(M3A) [expr {$o1 - $n1}] $n1 [expr {$iPair / 2 / $W(M3A)}] $W(M3A)]
     set p1 [expr {$vdd - $vsdLoad}]
-    set m5 [op $state p $process $temp $L(M5A) [expr {$p1 - $o1}] $vsdLoad [expr {$iPair / 2 / $W(M5A)}]]
+    set m5 [op $state p $process $temp $L(M5A) [expr {$p1 - $o1}] $vsdLoad [expr {$iPair / 2 / $W(M5A)}] $W(M5A)]
 
     # Common-mode split: M8 takes what the tail leaves after M7
     set i8 [expr {$iPair / 2 - $i7}]
     set iME0 [{*}$copyN $W(ME0) [expr {$vcm - 1.0}]]
     if {$i8 > 0} {
-        set m8 [op $state p $process $temp $L(M8A) $vsdLoad 0 [expr {$i8 / $W(M8A)}]]
+        set m8 [op $state p $process $temp $L(M8A) $vsdLoad 0 [expr {$i8 / $W(M8A)}] $W(M8A)]
         set vsgME2A [dict get $m8 vgs]
         set iME1A [expr {$i8 * $W(ME2A) / $W(M8A) * (1 + $vsgME2A / $earlyP) / (1 + $vsdLoad / $earlyP)}]
         set gm8 [expr {$i8 * [dict get $m8 gm_id]}]
@@ -361,7 +388,7 @@ proc nunsize::plan::corner_figures {state sizes corner} {
     }
     set iME1B [expr {$iME0 - $iME1A}]
     set me1 [op $state n $process $temp $L(ME1A) [expr {$vdd - $vcm}] [expr {$vcm - 1.0}] \
-        [expr {$iME0 / 2 / $W(ME1A)}]]
+        [expr {$iME0 / 2 / $W(ME1A)}] $W(ME1A)]
     set gmME1 [expr {[dict get $me1 gm_id] * $iME0 / 2}]
     set cmError [expr {2 * ($iME1A - $iME0 / 2) / $gmME1}]
     set low [expr {$iME0 - $iMX}]
@@ -369,7 +396,7 @@ proc nunsize::plan::corner_figures {state sizes corner} {
     set cmMargin [expr {min($iME1A - $low, $iME0 - $iME1A) / $range}]
 
     # Saturation margin of the signal path and the sources, VDS - VDSAT
-    set m0 [op $state n $process $temp $L(M0) [expr {max($tail, 0.05)}] 0 [expr {$i0 / $W(M0)}]]
+    set m0 [op $state n $process $temp $L(M0) [expr {max($tail, 0.05)}] 0 [expr {$i0 / $W(M0)}] $W(M0)]
     set saturation ""
     foreach {name device vds} [list M0 $m0 $tail M1A $m1 $vdsPair M3A $m3 [expr {$o1 - $n1}] \
             M5A $m5 [expr {$p1 - $o1}] M7A $m7 $vsdLoad M9A $m9 [expr {$vdd - $vcm}] M11A $m11 $vcm] {
@@ -415,12 +442,21 @@ proc nunsize::plan::corner_figures {state sizes corner} {
     set gbw [expr {$gbw - [dict get $spec loss gbw] * 1e6}]
     set pm [expr {$pm - [dict get $spec loss pm]}]
 
-    # Slew of each output, less what extraction takes
-    set slew [expr {$iPair / (2 * ($C(CCA) + $cgd9)) * 1e-6 - [dict get $spec loss slew]}]
+    # Slew of each output in the gain -1 step, less what extraction takes beyond the wiring
+    set edges [slew_inputs $state $corner $sizes [dict create vcm $vcm tail $tail vdsPair $vdsPair o1 $o1 \
+        iPair $iPair iMB6 $iMB6 i2 $i2 m1 $m1 m3 $m3 m0 $m0 c2 $c2 cc [expr {$C(CCA) + $cgd9}] \
+        rs $R(RSA) rz $R(RZA) gds9 $gds(9) gds11 $gds(11) gmME1 $gmME1 me1 $me1 iME1A $iME1A i8 $i8 \
+        m8 [expr {$i8 > 0 ? $m8 : {}}]]]
+    lassign [slew_edges $edges] rise fall sinkLimited
+    set slew [expr {min($rise, $fall) * 1e-6 - [dict get $spec loss slew]}]
+    set slewSink [expr {$sinkLimited && $fall < $rise}]
     set supply [expr {$ibias + $iMB2 + $iMB5 + $i0 + 2 * $i2 + $iME0}]
 
     return [dict create idd_ua [expr {$supply * 1e6}] gain_db $gain gbw_mhz [expr {$gbw * 1e-6}] \
-        pm_deg $pm slew_vus $slew gm1_us [expr {$gm(1) * 1e6}] gm2_us [expr {$gm(9) * 1e6}] \
+        pm_deg $pm slew_vus $slew slew_sink $slewSink slew_rise_vus [expr {$rise * 1e-6}] slew_fall_vus [expr {$fall * 1e-6}] \
+        slew_naive_vus [expr {$iPair / (2 * ($C(CCA) + $cgd9)) * 1e-6}] \
+        c_ride_ff [expr {[dict get $edges ca] * 1e15}] c_off_ff [expr {[dict get $edges cb] * 1e15}] \
+        tail_step [dict get $edges dvt] g_cm_us [expr {[dict get $edges g] * 1e6}] gm1_us [expr {$gm(1) * 1e6}] gm2_us [expr {$gm(9) * 1e6}] \
         rz_gm2 [expr {$R(RZA) * $gm(9)}] inv_gm2_kohm [expr {1e-3 / $gm(9)}] r_out [expr {$rOut}] rs $R(RSA) \
         cm_error_mv [expr {$cmError * 1e3}] cm_margin $cmMargin i_me1b_ua [expr {$iME1B * 1e6}] \
         i_mx_ua [expr {$iMX * 1e6}] itail_ua [expr {$iPair * 1e6}] i2_ua [expr {$i2 * 1e6}] \
@@ -434,6 +470,285 @@ proc nunsize::plan::corner_figures {state sizes corner} {
             M3A [expr {$iPair / 2}] M3B [expr {$iPair / 2}] M5A [expr {$iPair / 2}] M5B [expr {$iPair / 2}] \
             M7A $i7 M7B $i7 M8A $i8 M8B $i8 M9A $i2 M9B $i2 ME2A $iME1A ME1A $iME1A ME1B $iME1B MX $iME1B \
             MCN 0 MCP 0 MSA 0 MSB 0]]
+}
+
+# Return the plate count of a capacitor, 1 when the sizes give none
+proc nunsize::plan::plates {sizes name} {
+    if {![dict exists $sizes $name MF]} {
+        return 1
+    }
+    return [dict get $sizes $name MF]
+}
+
+# Return what the slew relation needs at one corner. The cascode bias of M3 is
+# built on the tail (MB6 into MB7 and RB2), so vbnc and the cascode node of the
+# on side ride with the tail: every capacitance from them to a still node is
+# charged through the on side at the step and given back while the tail falls.
+proc nunsize::plan::slew_inputs {state corner sizes here} {
+    set spec [dict get $state spec]
+    dict with corner {}
+    dict with here {}
+    foreach name {M0 M1A M3A MB7 MB6 M9A} {
+        set W($name) [expr {[size $sizes $name W] * 1e-6}]
+        set L($name) [size $sizes $name L]
+        set nf($name) [expr {[dict exists $sizes $name nf] ? [dict get $sizes $name nf] : 1}]
+    }
+    set step [dict get $spec step]
+    set gateStep [expr {[dict get $step drive] / 4.0}]
+
+    # Tail jump: the on gate moves by a quarter of the drive, the pair's VGS grows to the full current
+    set vgsHalf [dict get $m1 vgs]
+    set dvt $gateStep
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set m1Full [op $state n $process $temp $L(M1A) $vdsPair [expr {$tail + $dvt}] [expr {$iPair / $W(M1A)}] $W(M1A)]
+        set dvt [expr {max($gateStep - ([dict get $m1Full vgs] - $vgsHalf), 0.0)}]
+    }
+
+    # Cascode bias diode MB7 and its source MB6
+    set rb2 [expr {$tail + $vdsPair}]
+    set mb7 [op $state n $process $temp $L(MB7) 1.0 $rb2 [expr {$iMB6 / $W(MB7)}] $W(MB7)]
+    set mb7 [op $state n $process $temp $L(MB7) [dict get $mb7 vgs] $rb2 [expr {$iMB6 / $W(MB7)}] $W(MB7)]
+    set vbnc [expr {$rb2 + [dict get $mb7 vgs]}]
+    set mb6 [op $state p $process $temp $L(MB6) [expr {max($vdd - $vbnc, 0.05)}] 0 [expr {$iMB6 / $W(MB6)}] $W(MB6)]
+
+    # Junctions: a device's drain capacitance less its gate-drain part, and a
+    # source scaled from it by the diffusion areas of its fingers
+    set drain [list apply {{device width} {expr {([dict get $device cdd_w] - [dict get $device cgd_w]) * $width}}}]
+    set sourceRatio [list apply {{fingers} {expr {double(($fingers + 2) / 2) / (($fingers + 1) / 2)}}}]
+    set overlap [list apply {{device width} {expr {[dict get $device cgd_w] * $width}}}]
+    set bulk [list apply {{device width} {
+        expr {([dict get $device cgg_w] - [dict get $device cgs_w] - [dict get $device cgd_w]) * $width}
+    }}]
+
+    # Tail: pair sources, M0's drain, and the off gate's overlap, which its gate
+    # swings past twice as fast as the tail falls
+    set sourceJunction [expr {[{*}$drain $m1 $W(M1A)] * [{*}$sourceRatio $nf(M1A)]}]
+    set tailOwn [expr {2 * $sourceJunction + [dict get $m0 cdd_w] * $W(M0) + 2 * [{*}$overlap $m1 $W(M1A)]}]
+
+    # vbnc: MB7 and MB6 drains, the cascodes' gate overlaps to the first-stage
+    # outputs and their gate-bulk parts, and the off cascode's gate to its source
+    set bias [expr {[dict get $mb7 cdd_w] * $W(MB7) + [{*}$drain $mb7 $W(MB7)] * [{*}$sourceRatio $nf(MB7)] \
+        + [dict get $mb6 cdd_w] * $W(MB6) + [{*}$overlap $m3 $W(M3A)] + [{*}$bulk $m3 $W(M3A)] \
+        + [dict get $m3 cgg_w] * $W(M3A)}]
+
+    # Cascode node: the pair's drain and the cascode's source
+    set node [expr {[{*}$drain $m1 $W(M1A)] + [{*}$drain $m3 $W(M3A)] * [{*}$sourceRatio $nf(M3A)] \
+        + [dict get $spec wiring cascode]}]
+    set ca [expr {$tailOwn + $bias + $node + [dict get $spec wiring tail]}]
+
+    # The off cascode node rises until M3B is off and stays there while the
+    # pair slews; the off pair's gate falls by the gate step meanwhile
+    set dvb [expr {$dvt + max([dict get $m3 vgs] - [dict get $m3 vth], 0.0)}]
+    set cb [expr {$node + [{*}$overlap $m1 $W(M1A)] * ($dvb + $gateStep) / max($dvb, 1e-3)}]
+
+    # CMFB: M8 copies ME2A, which takes half of ME1A's change, through the
+    # pole of vcmfb (the gates of M8A, M8B and ME2A and the drains of ME2A and ME1A)
+    set g [expr {[dict get $spec cmfb gain] * $gmME1 / 2.0}]
+    foreach name {ME2A M8A ME1A} {
+        set W($name) [expr {[size $sizes $name W] * 1e-6}]
+        set L($name) [size $sizes $name L]
+    }
+    set iMirror [expr {max($iME1A, 0.05 * [dict get $spec ibias])}]
+    set me2 [op $state p $process $temp $L(ME2A) 1.0 0 [expr {$iMirror / $W(ME2A)}] $W(ME2A)]
+    set me2 [op $state p $process $temp $L(ME2A) [dict get $me2 vgs] 0 [expr {$iMirror / $W(ME2A)}] $W(ME2A)]
+    set mirrorNode [expr {([dict get $me2 cgg_w] + [dict get $me2 cdd_w]) * $W(ME2A) \
+        + [dict get $me1 cdd_w] * $W(ME1A) + [dict get $spec wiring mirror]}]
+    if {$m8 ne ""} {
+        set mirrorNode [expr {$mirrorNode + 2 * [dict get $m8 cgg_w] * $W(M8A)}]
+    }
+    set pole [expr {$mirrorNode / ([dict get $me2 gm_id] * $iMirror)}]
+
+    # The kick arrives with the time constant of the input network on the pair's gate
+    set kick [expr {[dict get $step feedback] / 2 * [dict get $m1 cgg_w] * $W(M1A)}]
+
+    # Second stage: each output pulls the first-stage output with it through
+    # the output conductance, the sense resistor and the feedback network, and
+    # each first-stage output steps to the VSG of M9's current while slewing
+    set naive [expr {$iPair / (2 * $cc)}]
+    set gout [expr {$gds11 + 1.0 / $rs + 1.0 / (2 * [dict get $step feedback])}]
+    set feedback [expr {[dict get $step drive] / 8.0 / [dict get $step feedback]}]
+    set c2 [expr {$c2 - [dict get $m1 cgg_w] * $W(M1A)}]
+    set iRise [expr {$i2 + ($c2 + $cc) * $naive + $feedback}]
+    set iFall [expr {max($i2 - ($c2 + $cc) * $naive - $feedback, 0.25 * $i2)}]
+    set vsgRest [dict get [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$i2 / $W(M9A)}] $W(M9A)] vgs]
+    set factors {}
+    set shifts {}
+    foreach current [list $iRise $iFall] {
+        set m9 [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$current / $W(M9A)}] $W(M9A)]
+        set gm9 [expr {[dict get $m9 gm_id] * $current}]
+        lappend factors [expr {1.0 / (1 + ($gout + $gm9 / [dict get $m9 gm_gds]) / $gm9)}]
+        lappend shifts [expr {$vsgRest - [dict get $m9 vgs]}]
+    }
+    lassign $factors rising falling
+    lassign $shifts shiftRise shiftFall
+
+    # A falling output can go no faster than the sink discharges it with M9 off
+    set sinkLimit [expr {max($i2 - $feedback, 0.0) / ($c2 + $cc)}]
+
+    return [dict create ipair $iPair cc $cc ca $ca cb $cb dvt $dvt dvb $dvb g $g rz $rz pole $pole kick $kick \
+        rising $rising falling $falling shift_rise $shiftRise shift_fall $shiftFall sink_limit $sinkLimit \
+        swing [expr {[dict get $step drive] / 2.0}] tail_own $tailOwn bias $bias node $node]
+}
+
+# Return the 20 to 80 % rates in V/s of the rising and the falling output of
+# the gain -1 step. The step charges the tail capacitance ca through the on
+# side and the off cascode node cb through the off side, and steps both
+# first-stage outputs, which lifts the output common mode. The CMFB, which
+# lags by the pole of its mirror node, takes that back through both loads,
+# from the rising side's current, while the tail falls with the on gate at
+# half the falling output's rate and gives ca's charge back.
+proc nunsize::plan::slew_edges {inputs} {
+    dict with inputs {}
+    foreach name {ipair cc g swing rising falling pole kick} {
+        if {![nunsize::finite [set $name]] || [set $name] <= 0} {
+            nunsize::fail "relation slew: $name is [set $name], not a positive number"
+        }
+    }
+    set qa [expr {$ca * $dvt}]
+    set qb [expr {$cb * $dvb}]
+
+    # Settle the tail's rate against the falling output's
+    set rate [expr {$ipair / (4 * $cc)}]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set rate [expr {$falling * ($ipair / 2 - $ca * $rate / 2) / $cc / 2}]
+    }
+    if {$ipair / 2 - $ca * $rate <= 0} {
+        nunsize::fail "relation slew: the tail capacitance takes the whole pair current"
+    }
+
+    # Charges that arrive with the kick: the nodes above, and each output's
+    # first-stage output and Rz, whose mean lifts the common mode too
+    set startRise [expr {$qa + ($shift_rise + $ipair / 2 * $rz) * $cc / $rising}]
+    set startFall [expr {-$qb - ($shift_fall - $ipair / 2 * $rz) * $cc / $falling}]
+    set lift [expr {$qa + $qb + $cc * ($shift_rise + $shift_fall)}]
+
+    # Step the common-mode loop exactly: c the output common mode, j the
+    # extra current of each load, s its integral; the kick arrives as
+    # lift/kick e^(-t/kick) and the falling tail takes ca times its rate
+    set step 1e-9
+    set matrix [list [list 0.0 [expr {-1.0 / $cc}] 0.0] [list [expr {$g / $pole}] [expr {-1.0 / $pole}] 0.0] \
+        [list 0.0 1.0 0.0]]
+    lassign [exact_step $matrix $step [expr {1.0 / $kick}]] transition constant decaying
+    set force [list [expr {-$ca * $rate / (2 * $cc)}] 0.0 0.0]
+    set arrival [list [expr {$lift / $kick / (2 * $cc)}] 0.0 0.0]
+    set stepConstant [matrix_vector $constant $force]
+    set stepDecaying [matrix_vector $decaying $arrival]
+
+    set fullRise [expr {$swing * $cc / $rising}]
+    set fullFall [expr {$swing * $cc / $falling}]
+    set state {0.0 0.0 0.0}
+    set crossings [dict create]
+    set last {0.0 0.0 0.0}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {$index * $step}]
+        set arrived [expr {1 - exp(-$time / $kick)}]
+        set integral [lindex $state 2]
+        set riseCharge [expr {$startRise * $arrived + ($ipair / 2 - $ca * $rate) * $time - $integral}]
+        set fallCharge [expr {$startFall * $arrived + $ipair / 2 * $time + $integral}]
+        set now [list $time [expr {$riseCharge / $fullRise}] [expr {$fallCharge / $fullFall}]]
+
+        # Note the first crossing of each level, in a straight line between steps
+        foreach edge {rise fall} column {1 2} {
+            foreach level {0.2 0.8} {
+                if {![dict exists $crossings $edge $level] && [lindex $now $column] >= $level && $index > 0} {
+                    set before [lindex $last $column]
+                    set fraction [expr {($level - $before) / ([lindex $now $column] - $before)}]
+                    dict set crossings $edge $level [expr {$time - $step + $fraction * $step}]
+                }
+            }
+        }
+        if {[dict size $crossings] == 2 && [dict size [dict get $crossings rise]] == 2
+                && [dict size [dict get $crossings fall]] == 2} {
+            break
+        }
+        set last $now
+        set state [vector_sum [matrix_vector $transition $state] $stepConstant \
+            [vector_scale $stepDecaying [expr {exp(-$time / $kick)}]]]
+    }
+    set rates {}
+    foreach edge {rise fall} {
+        if {![dict exists $crossings $edge 0.2] || ![dict exists $crossings $edge 0.8]} {
+            nunsize::fail "relation slew: the $edge edge never reaches 80 % of its step in 4 us"
+        }
+        lappend rates [expr {0.6 * $swing / ([dict get $crossings $edge 0.8] - [dict get $crossings $edge 0.2])}]
+    }
+    lappend rates [expr {$sink_limit < [lindex $rates 1]}]
+    lset rates 1 [expr {min([lindex $rates 1], $sink_limit)}]
+    return $rates
+}
+
+# Return, for x' = A x + u + w e^(-rate t), the exact step over h: the
+# transition e^(A h), the factor of a constant u and the factor of w at the
+# step's start, by Taylor series (h times the norm of A stays well below 1)
+proc nunsize::plan::exact_step {matrix step rate} {
+    set size [llength $matrix]
+    set identity {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line [lrepeat $size 0.0]
+        lset line $row 1.0
+        lappend identity $line
+    }
+    set shifted [matrix_sum $matrix [matrix_scale $identity $rate]]
+    set transition $identity
+    set constant [matrix_scale $identity $step]
+    set decaying [matrix_scale $identity $step]
+    set power $identity
+    set powerShifted $identity
+    for {set order 1} {$order <= 14} {incr order} {
+        set power [matrix_scale [matrix_product $power $matrix] [expr {$step / $order}]]
+        set powerShifted [matrix_scale [matrix_product $powerShifted $shifted] [expr {$step / ($order + 1)}]]
+        set transition [matrix_sum $transition $power]
+        set constant [matrix_sum $constant [matrix_scale $power [expr {$step / ($order + 1)}]]]
+        set decaying [matrix_sum $decaying [matrix_scale $powerShifted $step]]
+    }
+    return [list $transition $constant [matrix_scale $decaying [expr {exp(-$rate * $step)}]]]
+}
+
+proc nunsize::plan::matrix_product {left right} {
+    set size [llength $left]
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column < $size} {incr column} {
+            set sum 0.0
+            for {set inner 0} {$inner < $size} {incr inner} {
+                set sum [expr {$sum + [lindex $left $row $inner] * [lindex $right $inner $column]}]
+            }
+            lappend line $sum
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+proc nunsize::plan::matrix_sum {left right} {
+    lmap a $left b $right {lmap x $a y $b {expr {$x + $y}}}
+}
+
+proc nunsize::plan::matrix_scale {matrix factor} {
+    lmap row $matrix {lmap x $row {expr {$x * $factor}}}
+}
+
+proc nunsize::plan::matrix_vector {matrix vector} {
+    lmap row $matrix {
+        set sum 0.0
+        foreach x $row y $vector {
+            set sum [expr {$sum + $x * $y}]
+        }
+        set sum
+    }
+}
+
+proc nunsize::plan::vector_sum {args} {
+    set result [lindex $args 0]
+    foreach vector [lrange $args 1 end] {
+        set result [lmap x $result y $vector {expr {$x + $y}}]
+    }
+    return $result
+}
+
+proc nunsize::plan::vector_scale {vector factor} {
+    lmap x $vector {expr {$x * $factor}}
 }
 
 # Return the loop gain in dB at DC, the 0 dB crossing in Hz and the phase margin
@@ -690,7 +1005,8 @@ proc nunsize::plan::derive {state choice} {
     set iPair [expr {$tail * $unitN - [dict get $copies MB6] * $unitP}]
     set loadFingers [expr {round(($iPair / 2 - $i8) / $unitP)}]
     if {$loadFingers < 1} {
-        nunsize::fail "relation cm split: the pair's $iPair A leaves no current for M7 beside the CMFB's [format %.3g $i8] A" 3
+        return -code error -errorcode {NUNSIZE SPLIT} \
+            "relation cm split: the pair's [format %.3g $iPair] A leaves no current for M7 beside the CMFB's [format %.3g $i8] A"
     }
     foreach name {M7A M7B} {
         dict set sizes $name [unit $mirrorP $loadFingers]
@@ -821,42 +1137,40 @@ proc nunsize::plan::resistor_length {state kind needs} {
     return [half_step $length 1]
 }
 
-# Size the block: the search over Cc, with the tail from the slew row, the sink
-# from the phase margin and GBW rows, Rz from gm2 and the sense resistors from
-# the output resistance. Returns sizes, figures and the choice.
+# Size the block: the search over the second stage's gm/ID and Cc, with the
+# tail from the slew row, the sink from the phase margin and GBW rows, Rz from
+# gm2 and the sense resistors from the output resistance. Returns sizes,
+# figures and the choice.
 proc nunsize::plan::size_block {state} {
     set spec [dict get $state spec]
     set aims [aims $state]
     set typical [dict get $state typical]
     set passives [dict get $state passives]
-    set copies [dict get $spec copies]
-    set ibias [dict get $spec ibias]
-    set unitN [expr {$ibias / [dict get $spec mirror nfet fingers]}]
-    set unitP [expr {[dict get $copies MB2] * $unitN / [dict get $spec mirror pfet fingers]}]
-    set iMB6 [expr {[dict get $copies MB6] * $unitP}]
+    set unitN [expr {[dict get $spec ibias] / [dict get $spec mirror nfet fingers]}]
     set load [dict get $spec load]
     set pair [dict get $spec pair]
-    set slewAim [expr {[dict get $aims slew aim] + [dict get $spec loss slew]}]
+    set stage2 [dict get $spec stage2]
+    set options [cc_options $state]
+    set gmids [stage2_gmids $spec]
 
-    # Start at the middle of the Cc range, with the tail from the slew relation,
-    # guessed biases for the densities and the hand-book pair and sink
-    set cc [dict get $spec cc]
-    set side [expr {round(sqrt(([dict get $cc min] + [dict get $cc max]) / 2 / 2e-15) / [dict get $cc step]) \
-        * [dict get $cc step]}]
-    set side [expr {min($side, $nunsize::passive::largestSide)}]
-    set ccHigh [nunsize::passive::capacitance $passives high $side $side]
-    set tail [expr {int(ceil((2 * $ccHigh * $slewAim * 1e6 + $iMB6) / $unitN))}]
-    set choice [dict create side $side plates 1 tail $tail sink $tail rzLength 10.0 rsLength 100.0 \
+    # Start in the middle of the Cc options and the gm/ID range, with guessed
+    # biases for the densities and the hand-book pair and sink
+    set middle [lindex $options [expr {[llength $options] / 2}]]
+    set gmid2 [lindex $gmids [expr {[llength $gmids] / 2}]]
+    set choice [dict create side [dict get $middle side] plates [dict get $middle plates] \
+        tail [start_tail $state $middle 1.0] sink 8 rzLength 10.0 rsLength 100.0 gmid2 $gmid2 \
         pairWidth [expr {10.0 * [dict get $pair nf]}] \
         densityN [density $state n [dict get $spec cascode nfet L] [dict get $spec cascode nfet gmid] 1.2 0.9] \
         densityP [density $state p [dict get $spec cascode pfet L] [dict get $spec cascode pfet gmid] 0.8 0.4] \
-        density9 [density $state p [dict get $spec stage2 L] [dict get $spec stage2 gmid] 1.65 0]]
+        density9 [density $state p [dict get $stage2 L] $gmid2 1.65 0]]
+    dict set choice sink [dict get $choice tail]
 
     # Settle the densities at the biases of a typical run, the sink at
     # gm2/CL = 2.2 gm1/Cc, Rz and RS at typical, and the pair's area at the
-    # offset aim with the loads' share
+    # offset aim with the loads' share. A tail too small for the common-mode
+    # split is raised first.
     for {set pass 0} {$pass < 2} {incr pass} {
-        set sizes [derive $state $choice]
+        set sizes [derive_raising $state choice]
         set here [corner_figures $state $sizes [dict get $state limits corners $typical]]
         set typicalOnly [dict create $typical $here]
         set gm2 [expr {2.2 * [dict get $here gm1_us] * 1e-6 * $load / ([dict get $here cc_pf] * 1e-12)}]
@@ -885,20 +1199,17 @@ proc nunsize::plan::size_block {state} {
     }
 
     # Screen candidates on the corners that were worst, then check all corners
-    set base [evaluate $state [derive $state $choice]]
-    set screen [worst_corners $aims $base [list $typical]]
+    set base [evaluate $state [derive_raising $state choice]]
+    set screen [worst_corners [checks $state] $base [list $typical] 2]
     set best ""
     for {set round 0} {$round < 3} {incr round} {
-        set best [search $state $choice $base $screen $aims $slewAim]
+        set best [search $state $choice $base $screen $aims $options $gmids]
         set sizes [derive $state [dict get $best choice]]
         set figures [evaluate $state $sizes]
         set missed {}
-        dict for {row aim} $aims {
-            if {[dict get $aim stretch]} {
-                continue
-            }
+        dict for {row aim} [checks $state] {
             lassign [worst $figures [dict get $aim figure] [dict get $aim sense]] name value
-            if {$name ni $screen && [margin_of $value [dict get $aim aim] [dict get $aim sense]] < 0} {
+            if {$name ni $screen && [check_margin $aim $value aim] < 0} {
                 lappend missed $name
             }
         }
@@ -910,116 +1221,230 @@ proc nunsize::plan::size_block {state} {
         set choice [dict get $best choice]
     }
     return [dict create sizes $sizes figures $figures choice [dict get $best choice] \
-        screen $screen candidates [dict get $best candidates]]
+        screen $screen candidates [dict get $best candidates] rejected [dict get $best rejected]]
 }
 
 # Return the typical corner and the three worst corners of every predicted row
-proc nunsize::plan::worst_corners {aims figures names} {
+proc nunsize::plan::worst_corners {aims figures names {count 3}} {
     dict for {row aim} $aims {
         set ranked [lsort -real -index 1 [lmap {name values} $figures {
             list $name [expr {[dict get $aim sense] * [dict get $values [dict get $aim figure]]}]}]]
-        foreach item [lrange $ranked 0 2] {
+        foreach item [lrange $ranked 0 [expr {$count - 1}]] {
             lappend names [lindex $item 0]
         }
     }
     return [lsort -unique $names]
 }
 
-# Return the least relative margin over the binding rows and the row that sets it
-proc nunsize::plan::least_margin {aims figures {against aim} {except ""}} {
-    set least ""
-    set which ""
-    dict for {row aim} $aims {
-        if {[dict get $aim stretch] || $row eq $except} {
-            continue
-        }
-        lassign [worst $figures [dict get $aim figure] [dict get $aim sense]] name value
-        set margin [margin_of $value [dict get $aim $against] [dict get $aim sense]]
-        if {$least eq "" || $margin < $least} {
-            set least $margin
-            set which $row
+# Return the Cc options of the spec's range in rising order: each square
+# side on the spec's grid, on as few equal plates as reach it
+proc nunsize::plan::cc_options {state} {
+    set cc [dict get $state spec cc]
+    set passives [dict get $state passives]
+    set largest $nunsize::passive::largestSide
+    set onePlate [nunsize::passive::capacitance $passives nom $largest $largest]
+    set options {}
+    for {set plates 1} {$plates <= 16} {incr plates} {
+        set side [dict get $cc step]
+        while {$side <= $largest + 1e-9} {
+            set value [expr {$plates * [nunsize::passive::capacitance $passives nom $side $side]}]
+            if {$value >= [dict get $cc min] * (1 - 1e-9) && $value <= [dict get $cc max] * (1 + 1e-9)
+                    && ($plates == 1 || $value > ($plates - 1) * $onePlate * (1 + 1e-9))} {
+                lappend options [dict create side $side plates $plates value $value]
+            }
+            set side [expr {$side + [dict get $cc step]}]
         }
     }
-    return [list $least $which]
+    if {[llength $options] == 0} {
+        nunsize::fail "relation Cc: no square MIM side of at most $largest um on up to 16 plates gives a Cc\
+            in the spec's range [dict get $cc min] to [dict get $cc max] F" 1
+    }
+    return [lsort -real -index 5 $options]
 }
 
-# Try every Cc side; for each, the tail that the slew aim needs and the least
-# sink that meets the phase margin and GBW aims on the screening corners
-proc nunsize::plan::search {state choice base screen aims slewAim} {
+# Return the second stage's gm/ID values to try: the spec's range in steps of 1 /V
+proc nunsize::plan::stage2_gmids {spec} {
+    lassign [dict get $spec stage2 gmid] least greatest
+    set values {}
+    for {set value $least} {$value <= $greatest + 1e-9} {set value [expr {$value + 1.0}]} {
+        lappend values $value
+    }
+    if {[lindex $values end] < $greatest - 1e-9} {
+        lappend values $greatest
+    }
+    return $values
+}
+
+# Return the tail fingers that give the slew aim with a Cc option, the slew
+# relation's shortfall against Itail/(2 Cc) taken as a ratio
+proc nunsize::plan::start_tail {state option ratio} {
     set spec [dict get $state spec]
-    set passives [dict get $state passives]
     set copies [dict get $spec copies]
     set unitN [expr {[dict get $spec ibias] / [dict get $spec mirror nfet fingers]}]
     set unitP [expr {[dict get $copies MB2] * $unitN / [dict get $spec mirror pfet fingers]}]
     set iMB6 [expr {[dict get $copies MB6] * $unitP}]
-    set cc [dict get $spec cc]
+    set aim [expr {[dict get [aims $state] slew aim] + [dict get $spec loss slew]}]
+    set ccHigh [expr {[dict get $option plates] * [nunsize::passive::capacitance [dict get $state passives] high \
+        [dict get $option side] [dict get $option side]]}]
+    return [expr {max(2, int(ceil((2 * $ccHigh * $aim * 1e6 / $ratio + $iMB6) / $unitN - 1e-9)))}]
+}
+
+# Derive the sizes of a choice, raising its tail while the common-mode split
+# leaves no current for M7
+proc nunsize::plan::derive_raising {state choiceName} {
+    upvar 1 $choiceName choice
+    for {set tries 0} {$tries < 200} {incr tries} {
+        try {
+            return [derive $state $choice]
+        } trap {NUNSIZE SPLIT} {message} {
+            dict incr choice tail
+        }
+    }
+    nunsize::fail "relation cm split: no tail up to [dict get $choice tail] fingers leaves current for M7" 3
+}
+
+# Return every condition that a plan holds at every corner: the predicted
+# binding rows, and the relations that the plan keeps (the common-mode split,
+# the saturation margin, Rz against 1/gm2), each with its figure, limit, aim,
+# sense and the scale of a margin to a limit of 0
+proc nunsize::plan::checks {state} {
+    set checks [dict create]
+    dict for {row aim} [aims $state] {
+        if {![dict get $aim stretch]} {
+            dict set checks $row [dict merge $aim [dict create scale [expr {abs(double([dict get $aim limit]))}]]]
+        }
+    }
+    set spec [dict get $state spec]
+    dict set checks cm_split [dict create figure cm_margin limit 0.0 aim [dict get $spec cmfb margin] \
+        sense 1 scale 1.0]
+    dict set checks saturation [dict create figure saturation_mv limit 0.0 aim 0.0 sense 1 scale 100.0]
+    dict set checks rz [dict create figure rz_gm2 limit [dict get $spec rz least] aim [dict get $spec rz least] \
+        sense 1 scale [dict get $spec rz least]]
+    return $checks
+}
+
+# Return the margin of a value against a check's limit or aim, relative to the check's scale
+proc nunsize::plan::check_margin {check value against} {
+    return [expr {[dict get $check sense] * (double($value) - [dict get $check $against]) / [dict get $check scale]}]
+}
+
+# Return the least margin over the checks, against the limit or the aim, and
+# every check with its margin, worst first
+proc nunsize::plan::check_margins {checks figures against} {
+    set margins {}
+    dict for {name check} $checks {
+        lassign [worst $figures [dict get $check figure] [dict get $check sense]] corner value
+        lappend margins [list $name [check_margin $check $value $against] $value $corner]
+    }
+    set margins [lsort -real -index 1 $margins]
+    return [list [lindex $margins 0 1] $margins]
+}
+
+# Try candidates over the second stage's gm/ID and the Cc options; for each,
+# the tail that the slew aim needs and the least sink that meets the phase
+# margin and GBW aims on the screening corners. A candidate whose relations
+# fail is rejected and the search goes on.
+proc nunsize::plan::search {state choice base screen aims options gmids} {
+    set spec [dict get $state spec]
+    set checks [checks $state]
     set baseSink [dict get $choice sink]
-    set cgd [expr {[dict get $base [lindex $screen 0] cgd_ff] * 1e-15}]
+    set baseGmid [dict get $choice gmid2]
     set supplyLimit [dict get $aims supply_current limit]
     set candidates {}
+    set rejected {}
 
-    set side [dict get $cc step]
-    set sides {}
-    while {[nunsize::passive::capacitance $passives nom $side $side] <= [dict get $cc max] * (1 + 1e-9)
-            && $side <= $nunsize::passive::largestSide} {
-        if {[nunsize::passive::capacitance $passives nom $side $side] >= [dict get $cc min] * (1 - 1e-9)} {
-            lappend sides $side
-        }
-        set side [expr {$side + [dict get $cc step]}]
-    }
-    if {[llength $sides] == 0} {
-        nunsize::fail "relation Cc: no square MIM side gives a Cc in the spec's range" 1
-    }
+    # Take the slew relation's shortfall against Itail/(2 Cc) from the base run
+    lassign [worst $base slew_vus 1] name slew
+    set ratio [expr {max(0.3, ([dict get $base $name slew_vus] + [dict get $spec loss slew]) \
+        / [dict get $base $name slew_naive_vus])}]
 
-    foreach side $sides {
-        set ccHigh [nunsize::passive::capacitance $passives high $side $side]
-        set tail [expr {int(ceil((2 * ($ccHigh + $cgd) * $slewAim * 1e6 + $iMB6) / $unitN - 1e-9))}]
-        set sink [expr {max(2, int($baseSink * 0.5))}]
-        for {set tries 0} {$tries < 60} {incr tries} {
-            dict set choice side $side
-            dict set choice tail $tail
-            dict set choice sink $sink
-            dict set choice rzLength [rz_length $state $base $baseSink $sink]
-            dict set choice rsLength [rs_length $state $base $baseSink $sink]
-            set figures [evaluate_some $state [derive $state $choice] $screen]
-            lassign [worst $figures idd_ua -1] name supply
-            lappend candidates [dict create choice $choice supply $supply \
-                aim [least_margin $aims $figures] limit [least_margin $aims $figures limit] \
-                others [least_margin $aims $figures limit supply_current] where $name]
-            if {$supply > $supplyLimit} {
-                break
+    foreach gmid2 $gmids {
+        dict set choice gmid2 $gmid2
+        dict set choice density9 [density $state p [dict get $spec stage2 L] $gmid2 1.65 0]
+        foreach option $options {
+            dict set choice side [dict get $option side]
+            dict set choice plates [dict get $option plates]
+            set tail [start_tail $state $option $ratio]
+            set sink [expr {max(2, int($baseSink * 0.5))}]
+            set lastPm ""
+            for {set tries 0} {$tries < 60} {incr tries} {
+                dict set choice tail $tail
+                dict set choice sink $sink
+                set scale [expr {$sink * $gmid2 / double($baseSink * $baseGmid)}]
+                dict set choice rzLength [rz_length $state $base 1.0 $scale]
+                dict set choice rsLength [rs_length $state $base $baseSink $sink]
+                try {
+                    set figures [evaluate_some $state [derive $state $choice] $screen]
+                } trap {NUNSIZE SPLIT} {message} {
+                    lappend rejected [list $choice $message]
+                    incr tail
+                    continue
+                } trap {NUNSIZE} {message} {
+                    lappend rejected [list $choice $message]
+                    break
+                }
+                lassign [worst $figures idd_ua -1] name supply
+                lassign [check_margins $checks $figures aim] aimMargin
+                lassign [check_margins $checks $figures limit] limitMargin misses
+                lappend candidates [dict create choice $choice supply $supply aim $aimMargin \
+                    limit $limitMargin misses $misses]
+                if {$supply > $supplyLimit} {
+                    break
+                }
+
+                # Raise the tail for slew in proportion, or by a finger for GBW once the
+                # phase margin holds; else the sink, by the fingers that the last sink
+                # step suggests, until the phase margin stops rising
+                lassign [worst $figures slew_vus 1] slewCorner slew
+                lassign [worst $figures pm_deg 1] name pm
+                lassign [worst $figures gbw_mhz 1] name gbw
+                set pmAim [dict get $aims pm aim]
+                if {$slew < [dict get $aims slew aim] && [dict get $figures $slewCorner slew_sink]} {
+                    set sink [expr {$sink + max(1, int(ceil($sink * (0.5 * [dict get $aims slew aim] / max($slew, 0.1) - 0.5))))}]
+                    set lastPm ""
+                } elseif {$slew < [dict get $aims slew aim]} {
+                    set tail [expr {$tail + max(1, int(ceil($tail * (0.5 * [dict get $aims slew aim] / max($slew, 0.1) - 0.5))))}]
+                    set lastPm ""
+                } elseif {$pm >= $pmAim && $gbw >= [dict get $aims gbw aim]} {
+                    break
+                } elseif {$gbw < [dict get $aims gbw aim] && $pm >= $pmAim} {
+                    incr tail
+                    set lastPm ""
+                } else {
+                    if {[info exists lastPm] && $lastPm ne ""} {
+                        set gain [expr {($pm - $lastPm) / $lastStep}]
+                        if {$gain < 0.05} {
+                            break
+                        }
+                        set step [expr {max(1, min(6, int(ceil(($pmAim - $pm) / $gain))))}]
+                    } else {
+                        set step 1
+                    }
+                    set lastPm $pm
+                    set lastStep $step
+                    incr sink $step
+                }
             }
-
-            # Raise the tail for slew, or for GBW once the phase margin holds; else the sink
-            lassign [worst $figures slew_vus 1] name slew
-            lassign [worst $figures pm_deg 1] name pm
-            lassign [worst $figures gbw_mhz 1] name gbw
-            if {$slew < [dict get $aims slew aim]} {
-                incr tail
-            } elseif {$pm >= [dict get $aims pm aim] && $gbw >= [dict get $aims gbw aim]} {
-                break
-            } elseif {$gbw < [dict get $aims gbw aim] && $pm >= [dict get $aims pm aim]} {
-                incr tail
-            } else {
-                incr sink
-            }
+            set lastPm ""
         }
     }
+    if {[llength $candidates] == 0} {
+        set reasons [lsort -unique [lmap item $rejected {lindex $item 1}]]
+        nunsize::fail "infeasible: every candidate fails a relation ([join [lrange $reasons 0 2] {; }]); no sizes written" 1
+    }
 
-    # Take the least supply among the candidates that meet every aim; else the largest
-    # least margin to the aims among those that meet every limit; else the largest
-    # least margin to the limits
+    # Take the least supply among the candidates that meet every aim; else the
+    # largest least margin to the aims among those that meet every limit; else
+    # the largest least margin to the limits
     set chosen ""
     set rank ""
     foreach candidate $candidates {
-        set aimMargin [lindex [dict get $candidate aim] 0]
-        set limitMargin [lindex [dict get $candidate limit] 0]
-        if {$aimMargin >= 0} {
+        if {[dict get $candidate aim] >= 0} {
             set key [list 3 [expr {-[dict get $candidate supply]}]]
-        } elseif {$limitMargin >= 0} {
-            set key [list 2 $aimMargin]
+        } elseif {[dict get $candidate limit] >= 0} {
+            set key [list 2 [dict get $candidate aim]]
         } else {
-            set key [list 1 $limitMargin]
+            set key [list 1 [dict get $candidate limit]]
         }
         if {$rank eq "" || [lindex $key 0] > [lindex $rank 0]
                 || ([lindex $key 0] == [lindex $rank 0] && [lindex $key 1] > [lindex $rank 1])} {
@@ -1028,22 +1453,21 @@ proc nunsize::plan::search {state choice base screen aims slewAim} {
         }
     }
 
-    # Name the least supply of the candidates that meet every other limit
+    # Name the rows that the best candidate misses, the one that misses most first
     if {[lindex $rank 0] == 1} {
-        set least ""
-        foreach candidate $candidates {
-            if {[lindex [dict get $candidate others] 0] >= 0
-                    && ($least eq "" || [dict get $candidate supply] < [dict get $least supply])} {
-                set least $candidate
+        set missed {}
+        foreach item [dict get $chosen misses] {
+            lassign $item name margin value corner
+            if {$margin < 0} {
+                set limit [dict get $checks $name limit]
+                lappend missed [format "%s reaches %.4g at %s against the limit %g" $name $value $corner $limit]
             }
         }
-        if {$least ne ""} {
-            nunsize::fail [format "infeasible: supply_current: the least supply of a design that meets every\
-                other limit is %.4g uA at %s against the limit %g uA; no sizes written" \
-                [dict get $least supply] [dict get $least where] $supplyLimit] 1
-        }
+        nunsize::fail "infeasible: [join $missed {; }] (the best of [llength $candidates] candidates,\
+            [llength $rejected] more rejected by a relation); no sizes written" 1
     }
-    return [dict create choice [dict get $chosen choice] candidates [llength $candidates]]
+    return [dict create choice [dict get $chosen choice] candidates [llength $candidates] \
+        rejected [llength $rejected]]
 }
 
 # Return the Rz length that keeps ratio/gm2 at every corner, gm2 scaled from a base run
@@ -1051,7 +1475,7 @@ proc nunsize::plan::rz_length {state base baseSink sink} {
     set rz [dict get $state spec rz]
     set needs [dict create]
     dict for {name values} $base {
-        set gm2 [expr {[dict get $values gm2_us] * 1e-6 * $sink / $baseSink}]
+        set gm2 [expr {[dict get $values gm2_us] * 1e-6 * double($sink) / $baseSink}]
         dict set needs $name [expr {[dict get $rz ratio] / $gm2}]
     }
     return [resistor_length $state rhi $needs]
@@ -1212,7 +1636,7 @@ proc nunsize::plan::command {specPath options} {
     set result [size_block $state]
     set sizes [dict get $result sizes]
     set figures [dict get $result figures]
-    puts "plan: $cell sized from $specPath at $corners corners ([dict get $result candidates] candidates tried)"
+    puts "plan: $cell sized from $specPath at $corners corners ([dict get $result candidates] candidates tried, [dict get $result rejected] rejected by a relation)"
     report $state $sizes $figures
 
     # Refuse a plan that misses a limit; name the rows that give way on the aim
