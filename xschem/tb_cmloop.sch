@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 260 -190 0 1 {name=l22 lab=cmsense}
 C {devices/isource.sym} 380 -220 0 0 {name=iin value="dc 0 ac 0"}
 C {devices/gnd.sym} 380 -250 2 0 {name=l23 lab=GND}
 C {devices/lab_pin.sym} 380 -190 0 1 {name=l24 lab=cmsense}
-C {devices/capa.sym} 260 100 0 0 {name=C1 m=1 value=2p}
+C {devices/capa.sym} 260 100 0 0 {name=C1 m=1 value=\{cload\}}
 C {devices/lab_pin.sym} 260 70 0 1 {name=l11 lab=outp}
 C {devices/gnd.sym} 260 130 0 0 {name=l12 lab=GND}
-C {devices/capa.sym} 380 100 0 0 {name=C2 m=1 value=2p}
+C {devices/capa.sym} 380 100 0 0 {name=C2 m=1 value=\{cload\}}
 C {devices/lab_pin.sym} 380 70 0 1 {name=l13 lab=outn}
 C {devices/gnd.sym} 380 130 0 0 {name=l14 lab=GND}
 C {devices/vsource.sym} -420 180 0 0 {name=vsup value="dc \{vdd\}" savecurrent=false}
@@ -46,7 +46,7 @@ C {devices/gnd.sym} -420 210 0 0 {name=l16 lab=GND}
 C {devices/vsource.sym} -300 180 0 0 {name=vcm value="dc \{vdd/2\}" savecurrent=false}
 C {devices/lab_pin.sym} -300 150 0 1 {name=l17 lab=vcm}
 C {devices/gnd.sym} -300 210 0 0 {name=l18 lab=GND}
-C {devices/isource.sym} -180 180 0 0 {name=iref value="dc 10u"}
+C {devices/isource.sym} -180 180 0 0 {name=iref value="dc \{iref\}"}
 C {devices/lab_pin.sym} -180 150 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} -180 210 0 1 {name=l20 lab=ibias}
 C {devices/code.sym} -420 320 0 0 {name=MODELS
@@ -147,3 +147,7 @@ let pm_deg = 180 + tph[k] + x * (tph[k + 1] - tph[k])
 print gain_db ugf_mhz pm_deg
 .endc
 "}
+C {devices/code_shown.sym} 240 200 0 0 {name=PLAN
+only_toplevel=true
+value="* load and reference current, set by nunsize emit from the testbench lines of build/plan/fdota.sizes
+.param cload=2p iref=10u"}

@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 540 -190 0 1 {name=l26 lab=inp}
 C {devices/res.sym} 660 -220 0 0 {name=Rdriven value=\{rfeed\} m=1}
 C {devices/lab_pin.sym} 660 -250 0 1 {name=l27 lab=inp}
 C {devices/lab_pin.sym} 660 -190 0 1 {name=l28 lab=driven}
-C {devices/capa.sym} 260 100 0 0 {name=C1 m=1 value=2p}
+C {devices/capa.sym} 260 100 0 0 {name=C1 m=1 value=\{cload\}}
 C {devices/lab_pin.sym} 260 70 0 1 {name=l11 lab=outp}
 C {devices/gnd.sym} 260 130 0 0 {name=l12 lab=GND}
-C {devices/capa.sym} 380 100 0 0 {name=C2 m=1 value=2p}
+C {devices/capa.sym} 380 100 0 0 {name=C2 m=1 value=\{cload\}}
 C {devices/lab_pin.sym} 380 70 0 1 {name=l13 lab=outn}
 C {devices/gnd.sym} 380 130 0 0 {name=l14 lab=GND}
 C {devices/vsource.sym} -420 180 0 0 {name=vsup value="dc \{vdd\}" savecurrent=false}
@@ -42,7 +42,7 @@ C {devices/gnd.sym} -420 210 0 0 {name=l16 lab=GND}
 C {devices/vsource.sym} -300 180 0 0 {name=vcm value="dc \{vdd/2\}" savecurrent=false}
 C {devices/lab_pin.sym} -300 150 0 1 {name=l17 lab=vcm}
 C {devices/gnd.sym} -300 210 0 0 {name=l18 lab=GND}
-C {devices/isource.sym} -180 180 0 0 {name=iref value="dc 10u"}
+C {devices/isource.sym} -180 180 0 0 {name=iref value="dc \{iref\}"}
 C {devices/lab_pin.sym} -180 150 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} -180 210 0 1 {name=l20 lab=ibias}
 T {The drives are centred on vcm. Drives at 0 V would put the input common mode near 0.75 V,
@@ -193,3 +193,7 @@ end
 print slew_vus slew_rise_vus slew_fall_vus settle_rise_ns settle_fall_ns
 .endc
 "}
+C {devices/code_shown.sym} 240 200 0 0 {name=PLAN
+only_toplevel=true
+value="* load and reference current, set by nunsize emit from the testbench lines of build/plan/fdota.sizes
+.param cload=2p iref=10u"}

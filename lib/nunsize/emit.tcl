@@ -1,18 +1,29 @@
-# Sizes into xschem schematics
+# Sizes and testbench values into xschem schematics
 
 namespace eval nunsize::emit {
     # Keys that a device line may size
-    variable sizeKeys {W L nf}
+    variable sizeKeys {W L nf MF}
+
+    # Keys that take a whole number
+    variable wholeKeys {nf MF}
 
     # Characters that separate attributes in xschem, the empty string standing for the end
     variable separators [list " " "\t" "\n" ";" ""]
+
+    # Code block of a testbench that holds the plan's values
+    variable planBlock PLAN
+    variable codeSymbols {code.sym code_shown.sym}
+
+    # Scale factors of SPICE numbers
+    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
 
 # Return the error of one size, or "" when it is good
 proc nunsize::emit::size_error {key value} {
-    if {$key eq "nf"} {
+    variable wholeKeys
+    if {$key in $wholeKeys} {
         if {![regexp {^[1-9][0-9]*$} $value]} {
-            return "nf '$value' is not a positive integer"
+            return "$key '$value' is not a positive integer"
         }
         return ""
     }
@@ -21,6 +32,23 @@ proc nunsize::emit::size_error {key value} {
         return "$key '$value' is not a positive finite number"
     }
     return ""
+}
+
+# Return the value of a SPICE number such as 2p or 1.5meg, or "" for anything else
+proc nunsize::emit::spice_value {text} {
+    variable scales
+    if {![regexp -nocase {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)(t|g|meg|k|mil|m|u|n|p|f|a)?$} \
+            $text -> mantissa - - suffix]} {
+        return ""
+    }
+    set scale 1
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    if {![nunsize::finite $mantissa] || ![nunsize::finite [expr {double($mantissa) * $scale}]]} {
+        return ""
+    }
+    return [expr {double($mantissa) * $scale}]
 }
 
 # Return a list of key and value pairs, refusing an odd count and a key given twice
@@ -41,7 +69,7 @@ proc nunsize::emit::pairs {where what words} {
     return $words
 }
 
-# Read a sizes file into its devices and its bench attributes
+# Read a sizes file into its devices and its testbench values
 proc nunsize::emit::read_sizes {path} {
     variable sizeKeys
     if {![file isfile $path]} {
@@ -53,8 +81,7 @@ proc nunsize::emit::read_sizes {path} {
     close $channel
 
     set devices [dict create]
-    set benches {}
-    set benchLines [dict create]
+    set values [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -91,38 +118,35 @@ proc nunsize::emit::read_sizes {path} {
                 }
                 dict set devices $name [dict create sizes $sizes line $number]
             }
+            testbench {
+                if {$count != 3} {
+                    nunsize::fail "$where: garbled line, a testbench line has 3 words\
+                        (testbench NAME VALUE), this one has $count"
+                }
+                lassign $row - name value
+                if {![regexp {^[[:alpha:]_][[:alnum:]_]*$} $name]} {
+                    nunsize::fail "$where: garbled line, '$name' is not a parameter name"
+                }
+                if {[spice_value $value] eq ""} {
+                    nunsize::fail "$where: testbench $name: '$value' is not a SPICE number such as 2p or 10u"
+                }
+                set key [string tolower $name]
+                if {[dict exists $values $key]} {
+                    nunsize::fail "$where: testbench value $name is given twice\
+                        (first on line [dict get $values $key line])"
+                }
+                dict set values $key [dict create name $name value $value line $number]
+            }
             bench {
-                if {$count != 4} {
-                    nunsize::fail "$where: garbled line, a bench line has 4 words\
-                        (bench SCHEMATIC INSTANCE {ATTRIBUTE VALUE ...}), this one has $count"
-                }
-                lassign $row - schematic instance attributes
-                if {![regexp {^[[:alnum:]_][[:alnum:]_.-]*$} $schematic] || [string match *.sch $schematic]} {
-                    nunsize::fail "$where: garbled line, '$schematic' is not a schematic name such as tb_dc"
-                }
-                if {![regexp {^[[:alnum:]_]+$} $instance]} {
-                    nunsize::fail "$where: garbled line, '$instance' is not an instance name"
-                }
-                foreach {attribute value} [pairs $where "$schematic $instance" $attributes] {
-                    if {![regexp {^[[:alpha:]_][[:alnum:]_]*$} $attribute] || $attribute eq "name"} {
-                        nunsize::fail "$where: $schematic $instance: '$attribute' is not an attribute that a bench line can set"
-                    }
-                    set key [list $schematic $instance $attribute]
-                    if {[dict exists $benchLines $key]} {
-                        nunsize::fail "$where: $schematic $instance $attribute is set twice\
-                            (first on line [dict get $benchLines $key])"
-                    }
-                    dict set benchLines $key $number
-                    lappend benches [dict create schematic $schematic instance $instance \
-                        attribute $attribute value $value line $number]
-                }
+                nunsize::fail "$where: bench lines are no longer read, a plan gives its testbench values\
+                    as testbench NAME VALUE; run nunsize plan again"
             }
             default {
-                nunsize::fail "$where: garbled line, '$kind' is neither device nor bench"
+                nunsize::fail "$where: garbled line, '$kind' is neither device nor testbench"
             }
         }
     }
-    return [dict create devices $devices benches $benches]
+    return [dict create devices $devices values $values]
 }
 
 # Return the text of a file as bytes, so that writing it back changes none
@@ -423,7 +447,7 @@ proc nunsize::emit::load {path what} {
     }
     set text [read_bytes $path]
     return [dict create text $text byName [by_name [instances $text $path] $path] edits {} \
-        differences {} count 0]
+        changes {} count 0]
 }
 
 # Append an item to a list held two keys deep in a dict
@@ -448,39 +472,13 @@ proc nunsize::emit::held_attribute {instance key path} {
     return $attribute
 }
 
-# Write the planned sizes into a cell's schematic and its testbenches, or
-# compare them with -check; return 1 when written or when they agree
-proc nunsize::emit::command {options} {
+# Return the cell's schematic with the edits and changes that give it the planned sizes
+proc nunsize::emit::size_cell {cellPath devices planPath} {
     variable sizeKeys
-    set cell [dict get $options -xschem]
-    if {![regexp {^[[:alnum:]_][[:alnum:]_.-]*$} $cell] || [string match *.sch $cell]} {
-        nunsize::usage "emit: -xschem takes a cell name such as fdota, not '$cell'"
-    }
-    set folder xschem
-    if {[dict exists $options -folder]} {
-        set folder [dict get $options -folder]
-    }
-    set planPath [file join build plan $cell.sizes]
-    if {[dict exists $options -plan]} {
-        set planPath [dict get $options -plan]
-    }
-    set check [dict exists $options -check]
-
-    # Read the plan
-    if {![file isfile $planPath]} {
-        nunsize::fail "emit: no plan $planPath: run nunsize plan spec/$cell.tcl first"
-    }
-    try {
-        set plan [read_sizes $planPath]
-    } trap {NUNSIZE} {message} {
-        nunsize::fail "emit: $message"
-    }
-
-    # Check every planned device against the cell's schematic
-    set cellPath [file join $folder $cell.sch]
     set files [dict create $cellPath [load $cellPath schematic]]
     set byName [dict get $files $cellPath byName]
-    set devices [dict get $plan devices]
+
+    # Check every planned device against the schematic
     dict for {name record} $devices {
         set where $planPath:[dict get $record line]
         if {![dict exists $byName $name]} {
@@ -520,51 +518,229 @@ proc nunsize::emit::command {options} {
             set attribute [held_attribute $instance $key $cellPath]
             set committed [dict get $attribute value]
             if {![agrees $committed $value]} {
-                note files $cellPath differences "$name $key is $committed in $cellPath, the plan has $value"
+                note files $cellPath changes [list $name $key $committed $value]
                 note files $cellPath edits [list [dict get $attribute first] [dict get $attribute last] $value]
             }
         }
     }
     dict set files $cellPath count $count
+    return [dict get $files $cellPath]
+}
 
-    # Set the bench attributes
-    foreach bench [dict get $plan benches] {
-        dict with bench {}
-        set where $planPath:$line
-        set path [file join $folder $schematic.sch]
-        if {$path eq $cellPath} {
-            nunsize::fail "emit: $where: $schematic is the cell itself, whose sizes are set by device lines"
-        }
-        if {![dict exists $files $path]} {
-            if {![file isfile $path]} {
-                nunsize::fail "emit: $where: testbench $path: no such file"
-            }
-            dict set files $path [load $path testbench]
-        }
-        if {![dict exists $files $path byName $instance]} {
-            nunsize::fail "emit: $where: $instance is not in $path"
-        }
-        set record [dict get $files $path byName $instance]
-        if {![dict exists $record attributes $attribute]} {
-            nunsize::fail "emit: $where: $instance in $path has no attribute $attribute"
-        }
-        set held [held_attribute $record $attribute $path]
-        dict set files $path count [expr {[dict get $files $path count] + 1}]
-        if {[agrees [dict get $held value] $value]} {
+# Return the testbenches of a cell in a folder, loaded: every tb_*.sch that
+# places the cell's symbol
+proc nunsize::emit::testbenches {folder cell cellPath} {
+    set result [dict create]
+    foreach path [lsort [glob -nocomplain -types f -directory $folder tb_*.sch]] {
+        if {[file normalize $path] eq [file normalize $cellPath]} {
             continue
         }
-        note files $path differences "$instance $attribute is [attribute_text [dict get $held value]]\
-            in $path, the plan has [attribute_text $value]"
-        set replacement [escape [encoding convertto utf-8 [attribute_text $value]]]
-        note files $path edits [list [dict get $held first] [dict get $held last] $replacement]
+        set text [read_bytes $path]
+        set instances [instances $text $path]
+        set places 0
+        foreach instance $instances {
+            if {[file tail [dict get $instance symbol]] eq "$cell.sym"} {
+                set places 1
+                break
+            }
+        }
+        if {!$places} {
+            continue
+        }
+        dict set result $path [dict create text $text byName [by_name $instances $path] edits {} \
+            changes {} count 0]
+    }
+    return $result
+}
+
+# Return the assignments of the .param lines of a code block's value: for
+# each its name, value, and first and last index of the value
+proc nunsize::emit::block_parameters {value where} {
+    set parameterName {[[:alpha:]_][[:alnum:]_]*}
+    set assignment "($parameterName)\[\[:space:\]\]*=\[\[:space:\]\]*(\[^\[:space:\]=\]+)"
+    set result {}
+    set offset 0
+    foreach line [split $value \n] {
+        set lineStart $offset
+        incr offset [expr {[string length $line] + 1}]
+        set row [string trim $line]
+        if {$row eq "" || [string index $row 0] eq "*"} {
+            continue
+        }
+
+        # Refuse a line other than .param NAME=VALUE ...
+        if {![regexp -nocase -indices {^[[:space:]]*\.param[[:space:]]+} $line head]} {
+            nunsize::fail "$where: '$row' is not a .param line"
+        }
+        set restStart [expr {[lindex $head 1] + 1}]
+        set rest [string range $line $restStart end]
+        if {![regexp "^(\[\[:space:\]\]*$assignment)+\[\[:space:\]\]*\$" $rest]} {
+            nunsize::fail "$where: '$row' is not a .param line of NAME=VALUE assignments"
+        }
+
+        # Place each assignment in the value
+        foreach {whole key number} [regexp -all -inline -indices $assignment $rest] {
+            lassign $number first last
+            lappend result [dict create name [string range $rest {*}$key] \
+                value [string range $rest $first $last] \
+                first [expr {$lineStart + $restStart + $first}] last [expr {$lineStart + $restStart + $last}]]
+        }
+    }
+    return $result
+}
+
+# Return 1 when a testbench value agrees with the planned one
+proc nunsize::emit::value_agrees {held planned} {
+    set heldValue [spice_value $held]
+    set plannedValue [spice_value $planned]
+    if {$heldValue eq "" || $plannedValue eq ""} {
+        return [expr {$held eq $planned}]
+    }
+    if {$plannedValue == 0} {
+        return [expr {$heldValue == 0}]
+    }
+    return [expr {abs($heldValue - $plannedValue) <= 1e-12 * abs($plannedValue)}]
+}
+
+# Note the edit and the changes that give a testbench's plan block the planned values
+proc nunsize::emit::set_values {cell path file values planPath} {
+    variable planBlock
+    variable codeSymbols
+
+    # Find the plan block
+    set block ""
+    dict for {name instance} [dict get $file byName] {
+        if {[string toupper $name] eq $planBlock} {
+            set block $instance
+        }
+    }
+    set planned [join [lmap key [dict keys $values] {
+        string cat [dict get $values $key name] = [dict get $values $key value]
+    }] " "]
+    if {$block eq ""} {
+        nunsize::fail "emit: $path: no $planBlock block, which every testbench of $cell needs:\
+            a devices/code_shown.sym instance named $planBlock whose value is \".param $planned\""
+    }
+    set name [dict get $block name]
+    set where $path:[dict get $block line]
+    if {[file tail [dict get $block symbol]] ni $codeSymbols} {
+        nunsize::fail "emit: $where: $name is a [dict get $block symbol], not a code block\
+            ([join $codeSymbols { or }])"
+    }
+    if {![dict exists $block attributes value]} {
+        nunsize::fail "emit: $where: $name has no value; it must hold \".param $planned\""
+    }
+    set attribute [held_attribute $block value $path]
+    set text [dict get $attribute value]
+
+    # Match the block's parameters with the plan's
+    set held [dict create]
+    foreach parameter [block_parameters $text "emit: $where: $name"] {
+        set key [string tolower [dict get $parameter name]]
+        if {[dict exists $held $key]} {
+            nunsize::fail "emit: $where: $name sets [dict get $parameter name] twice"
+        }
+        if {![dict exists $values $key]} {
+            nunsize::fail "emit: $where: $name sets [dict get $parameter name], which $planPath does not give"
+        }
+        dict set held $key $parameter
+    }
+    dict for {key record} $values {
+        if {![dict exists $held $key]} {
+            nunsize::fail "emit: $where: $name lacks [dict get $record name], which\
+                $planPath:[dict get $record line] gives (testbench [dict get $record name] [dict get $record value])"
+        }
+    }
+
+    # Refuse a planned value that another code block sets too
+    dict for {other instance} [dict get $file byName] {
+        if {$other eq $name || [file tail [dict get $instance symbol]] ni $codeSymbols
+                || ![dict exists $instance attributes value]} {
+            continue
+        }
+        foreach line [split [dict get $instance attributes value value] \n] {
+            if {![regexp -nocase {^[[:space:]]*\.param[[:space:]]+(.*)$} $line -> rest]} {
+                continue
+            }
+            foreach {- key} [regexp -all -inline {([[:alpha:]_][[:alnum:]_]*)[[:space:]]*=} $rest] {
+                if {[dict exists $values [string tolower $key]]} {
+                    nunsize::fail "emit: $path:[dict get $instance line]: $other sets $key too,\
+                        which only $name may set"
+                }
+            }
+        }
+    }
+
+    # Replace the values that differ
+    set changes {}
+    set valueEdits {}
+    dict for {key record} $values {
+        set parameter [dict get $held $key]
+        set value [dict get $record value]
+        if {[value_agrees [dict get $parameter value] $value]} {
+            continue
+        }
+        lappend changes [list $name [dict get $parameter name] [dict get $parameter value] $value]
+        lappend valueEdits [list [dict get $parameter first] [dict get $parameter last] $value]
+    }
+    dict set file count [dict size $values]
+    dict set file changes $changes
+    if {[llength $changes] > 0} {
+        set updated [apply_edits $text $valueEdits]
+        set replacement [escape [encoding convertto utf-8 [attribute_text $updated]]]
+        dict set file edits [list [list [dict get $attribute first] [dict get $attribute last] $replacement]]
+    }
+    return $file
+}
+
+# Write the planned sizes into a cell's schematic and the planned values into
+# its testbenches, or compare them with -check; return 1 when written or when
+# they agree
+proc nunsize::emit::command {options} {
+    set cell [dict get $options -xschem]
+    if {![regexp {^[[:alnum:]_][[:alnum:]_.-]*$} $cell] || [string match *.sch $cell]} {
+        nunsize::usage "emit: -xschem takes a cell name such as fdota, not '$cell'"
+    }
+    set folder xschem
+    if {[dict exists $options -folder]} {
+        set folder [dict get $options -folder]
+    }
+    set planPath [file join build plan $cell.sizes]
+    if {[dict exists $options -plan]} {
+        set planPath [dict get $options -plan]
+    }
+    set check [dict exists $options -check]
+
+    # Read the plan
+    if {![file isfile $planPath]} {
+        nunsize::fail "emit: no plan $planPath: run nunsize plan spec/$cell.tcl first"
+    }
+    try {
+        set plan [read_sizes $planPath]
+    } trap {NUNSIZE} {message} {
+        nunsize::fail "emit: $message"
+    }
+    set values [dict get $plan values]
+
+    # Size the cell
+    set cellPath [file join $folder $cell.sch]
+    set files [dict create $cellPath [size_cell $cellPath [dict get $plan devices] $planPath]]
+
+    # Set the values of every testbench
+    set benches [testbenches $folder $cell $cellPath]
+    if {[dict size $benches] == 0 && [dict size $values] > 0} {
+        nunsize::fail "emit: $planPath gives testbench values, but no $folder/tb_*.sch places $cell.sym"
+    }
+    dict for {path file} $benches {
+        dict set files $path [set_values $cell $path $file $values $planPath]
     }
 
     # Compare only
     if {$check} {
         set differing 0
         dict for {path file} $files {
-            foreach difference [dict get $file differences] {
-                puts "emit: $difference"
+            foreach change [dict get $file changes] {
+                puts "emit: [change_text $change $path]"
                 incr differing
             }
         }
@@ -573,7 +749,7 @@ proc nunsize::emit::command {options} {
             return 0
         }
         dict for {path file} $files {
-            puts "emit: $path holds the planned [expr {$path eq $cellPath ? "sizes" : "bench values"}]"
+            puts "emit: $path holds the planned [expr {$path eq $cellPath ? "sizes" : "testbench values"}]"
         }
         return 1
     }
@@ -587,11 +763,14 @@ proc nunsize::emit::command {options} {
     }
     write_all $texts
     dict for {path file} $files {
-        set changed [llength [dict get $file edits]]
+        set changed [llength [dict get $file changes]]
+        foreach change [dict get $file changes] {
+            puts "emit: [change_text $change $path]"
+        }
         if {$path eq $cellPath} {
             set what "[dict get $file count] devices, $changed sizes changed"
         } else {
-            set what "[dict get $file count] bench values, $changed changed"
+            set what "[dict get $file count] testbench values, $changed changed"
         }
         if {$changed > 0} {
             puts "emit: wrote $path ($what)"
@@ -600,4 +779,10 @@ proc nunsize::emit::command {options} {
         }
     }
     return 1
+}
+
+# Return one change as NAME KEY OLD -> NEW (PATH)
+proc nunsize::emit::change_text {change path} {
+    lassign $change name key old new
+    return "$name $key $old -> $new ($path)"
 }
