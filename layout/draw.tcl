@@ -452,21 +452,143 @@ proc draw::res_wire {device row} {
     stub $row $body [tx $device $x] [ty $device $ringy]
 }
 
-# Draw a MIM capacitor, top plate out on metal4
+# Draw a MIM capacitor, top plate out on metal4, as MF equal plates in
+# parallel. The generator joins the plates of each column. The bottom plates
+# of a row are joined on metal3, and the columns' top plates by a metal4 bar
+# above the grid, because each column's bottom contact lies between them.
 
 proc draw::cap_make {device} {
     set sizes [dict get $device sizes]
-    single $device {m MF}
+    single $device {mult}
+    set count [plate_count $device]
+    plate_sides $device
+    lassign [plate_grid $count] across down
     set def [generate [dict get $device name] [dict get $device model] [list \
-        w [format %.3f [dict get $sizes W]] l [format %.3f [dict get $sizes L]]]]
+        w [format %.3f [dict get $sizes W]] l [format %.3f [dict get $sizes L]] nx $across ny $down]]
     set shapes [shapes $def]
-    set half [expr {max(-[lindex [dict get $shapes bbox] 0 0], [lindex [dict get $shapes bbox] 0 2])}]
-    return [dict merge $device [dict create def $def shapes $shapes half $half]]
+
+    # Take the joins into the bounding box
+    set joins [cap_joins $shapes]
+    set box [lindex [dict get $shapes bbox] 0]
+    foreach join $joins {
+        set box [union $box [lrange $join 1 end]]
+    }
+    dict set shapes bbox [list $box]
+    set half [expr {max(-[lindex $box 0], [lindex $box 2])}]
+    return [dict merge $device [dict create def $def shapes $shapes joins $joins half $half]]
+}
+
+# Return the plate count, which MF gives and m must repeat
+proc draw::plate_count {device} {
+    set where "[dict get $device where]: [dict get $device name]"
+    set sizes [dict get $device sizes]
+    set count [expr {[dict exists $sizes MF] ? [dict get $sizes MF] : 1.0}]
+    set multiplier [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1.0}]
+    if {$count != round($count)} {
+        error "$where: MF=[format %g $count] is not a whole number of plates"
+    }
+    if {$multiplier != $count} {
+        error "$where: m=[format %g $multiplier] differs from MF=[format %g $count], the number of plates drawn"
+    }
+    return [expr {int($count)}]
+}
+
+# Refuse a side that the generator would clip to its limits
+proc draw::plate_sides {device} {
+    set where "[dict get $device where]: [dict get $device name]"
+    set limits [sky130::[dict get $device model]_defaults]
+    foreach key {W L} side {w l} {
+        set value [dict get $device sizes $key]
+        set largest [dict get $limits ${side}max]
+        set smallest [dict get $limits ${side}min]
+        if {$value > $largest} {
+            error "$where: $key=[format %g $value] is above [format %g $largest] um, the largest side that Magic's generator draws"
+        }
+        if {$value < $smallest} {
+            error "$where: $key=[format %g $value] is below [format %g $smallest] um, the smallest side that Magic's generator draws"
+        }
+    }
+}
+
+# Split the plates into the fewest rows that hold them evenly, with no
+# more rows than columns
+proc draw::plate_grid {count} {
+    for {set across 1} {$across < $count} {incr across} {
+        if {$count % $across == 0 && $across * $across >= $count} break
+    }
+    return [list $across [expr {$count / $across}]]
+}
+
+# Return the joins of a generated grid, each a layer and a rectangle
+proc draw::cap_joins {shapes} {
+    set joins {}
+
+    # Bridge the metal3 gaps along each row
+    set rows [dict create]
+    foreach box [islands [concat [dict get $shapes metal3] [layer $shapes via3]]] {
+        dict lappend rows [list [lindex $box 1] [lindex $box 3]] $box
+    }
+    dict for {span boxes} $rows {
+        set boxes [lsort -integer -index 0 $boxes]
+        foreach left [lrange $boxes 0 end-1] right [lrange $boxes 1 end] {
+            lappend joins [list m3 [lindex $left 2] [lindex $left 1] [lindex $right 0] [lindex $left 3]]
+        }
+    }
+
+    # Rise from each column's top plate to a bar one metal4 space above the
+    # bottom contacts
+    set tops [dict create]
+    foreach plate [dict get $shapes mimcapcontact] {
+        set key [list [lindex $plate 0] [lindex $plate 2]]
+        if {![dict exists $tops $key] || [lindex $plate 3] > [lindex [dict get $tops $key] 3]} {
+            dict set tops $key $plate
+        }
+    }
+    if {[dict size $tops] < 2} {
+        return $joins
+    }
+    set bar [expr {[tcl::mathfunc::max {*}[lmap r [dict get $shapes metal4] {lindex $r 3}]] + [u 0.3]}]
+    set xs {}
+    dict for {key plate} $tops {
+        set x [expr {[lindex $plate 0] + 100}]
+        lappend xs $x
+        lappend joins [list m4 [expr {$x - 40}] [expr {[lindex $plate 3] - 40}] [expr {$x + 40}] [expr {$bar + 80}]]
+    }
+    lappend joins [list m4 [expr {[tcl::mathfunc::min {*}$xs] - 40}] $bar \
+        [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$bar + 80}]]
+    return $joins
+}
+
+# Return the bounding box of each group of touching rectangles
+proc draw::islands {list} {
+    set boxes {}
+    foreach r $list {
+        set merged $r
+        set again 1
+        while {$again} {
+            set again 0
+            set rest {}
+            foreach box $boxes {
+                lassign $box x1 y1 x2 y2
+                lassign $merged mx1 my1 mx2 my2
+                if {$x1 <= $mx2 && $mx1 <= $x2 && $y1 <= $my2 && $my1 <= $y2} {
+                    set merged [union $box $merged]
+                    set again 1
+                } else {
+                    lappend rest $box
+                }
+            }
+            set boxes $rest
+        }
+        lappend boxes $merged
+    }
+    return $boxes
 }
 
 proc draw::cap_wire {device row} {
     set shapes [dict get $device shapes]
-    set plate [lindex [dict get $shapes mimcapcontact] 0]
+    set plates [lsort -integer -index 0 [lsort -integer -decreasing -index 3 [dict get $shapes mimcapcontact]]]
+    set plate [lindex $plates 0]
     set mim [lindex [columns [dict get $shapes mimcap]] end]
     set bottom {}
     foreach r [dict get $shapes metal3] {
@@ -474,11 +596,17 @@ proc draw::cap_wire {device row} {
     }
     lassign [dict get $device nets] upper lower
 
+    foreach join [dict get $device joins] {
+        trect $device {*}$join
+    }
+
+    # Take the top plate out from the first column's top plate
     set x [expr {[lindex $plate 0] + 100}]
     set y [expr {[lindex $plate 3] - 40}]
     trect $device m4 [expr {$x - 40}] $y [expr {$x + 40}] [lindex $plate 3]
     stub $row $upper [tx $device $x] [ty $device $y] m4
 
+    # Take the bottom plate out beside the last column's contact
     set x [expr {([lindex $mim 2] + [lindex $bottom 2]) / 2}]
     set y [expr {[lindex $bottom 3] - 40}]
     stub $row $lower [tx $device $x] [ty $device $y]

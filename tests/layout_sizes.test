@@ -74,21 +74,75 @@ proc drawn_devices {gds instance} {
     foreach line [split $text \n] {
         if {[lindex $line 0] eq "X$instance"} {
             set cell [lindex $line end]
+            set nets [lrange $line 1 end-1]
         }
     }
     if {$cell eq ""} {
         error "no instance $instance in the extracted netlist"
     }
+
+    # Name each node on a port of the cell by the instance's net
     set cards {}
     set inside 0
     foreach line [split $text \n] {
         if {[lindex $line 0] eq ".subckt"} {
             set inside [expr {[lindex $line 1] eq $cell}]
+            set ports [lrange $line 2 end]
         } elseif {$inside && [string match X* $line]} {
-            lappend cards $line
+            lappend cards [lmap word $line {
+                set index [lsearch -exact $ports $word]
+                if {$index < 0} {set word} else {lindex $nets $index}
+            }]
         }
     }
     return $cards
+}
+
+# Return a MIM's plate count, their sizes, how many terminal pairs they
+# use, the first pair's bottom plate net and whether its top plate differs
+proc drawn_plates {gds instance} {
+    set cards [drawn_devices $gds $instance]
+    set sizes {}
+    set pairs {}
+    foreach card $cards {
+        if {![regexp {\sw=([0-9.]+)} $card -> w] || ![regexp {\sl=([0-9.]+)} $card -> l]} {
+            error "$instance: no w or l in the extracted card $card"
+        }
+        lappend sizes "$w x $l"
+        lappend pairs [lrange $card 1 2]
+    }
+    set pairs [lsort -unique $pairs]
+    lassign [lindex $pairs 0] top bottom
+    list [llength $cards] [lsort -unique $sizes] [llength $pairs] $bottom [expr {$top ne $bottom}]
+}
+
+# Write a copy of the test netlist with each pattern replaced, and return its path
+proc netlist_variant {folder name edits} {
+    global cases
+    set channel [open [file join $cases layout_sizes_fdota.spice] r]
+    set text [read $channel]
+    close $channel
+    foreach {pattern replacement} $edits {
+        if {![regsub $pattern $text $replacement text]} {
+            error "$name: $pattern not found in the test netlist"
+        }
+    }
+    file mkdir [file join $folder $name]
+    set path [file join $folder $name fdota.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Draw a netlist that must fail, and return whether it failed, the line and
+# message of its error, and whether a GDS was left
+proc layout_failure {netlist} {
+    set folder [file dirname $netlist]
+    set failed [catch {draw_layout $netlist $folder} message]
+    set where none
+    regexp {:(\d+: X\w+: [^\n]*)} $message -> where
+    list $failed $where [file exists [file join $folder fdota.gds]]
 }
 
 # Add up the drawn widths inside one instance
@@ -212,38 +266,23 @@ test layout_sizes-3.3 {each sense resistor is drawn as one device of its full le
     removeDirectory layout_sense
 } -result {{1 144} {1 144}}
 
-test layout_sizes-3.4 {a multiplier of 2 on a device fails the layout with its line and leaves no GDS} -setup {
+test layout_sizes-3.4 {a multiplier of 2 on a resistor or a transistor fails the layout with its line and leaves no GDS} -setup {
     set folder [makeDirectory layout_multiplier]
-    set channel [open [file join $cases layout_sizes_fdota.spice] r]
-    set text [read $channel]
-    close $channel
     set variants {}
     foreach {name pattern replacement} {
-        XCCA {(\nXCCA [^\n]* MF=)1 } {\12 }
         XRZA {(\nXRZA [^\n]* m=)1\n} "\\12\n"
         XM9A {(\nXM9A [^\n]*\n\+[^\n]* m=)1\n} "\\12\n"
     } {
-        if {![regsub $pattern $text $replacement changed]} {
-            error "$name: pattern not found in the test netlist"
-        }
-        file mkdir [file join $folder $name]
-        set channel [open [file join $folder $name fdota.spice] w]
-        puts -nonewline $channel $changed
-        close $channel
-        lappend variants $name
+        lappend variants $name [netlist_variant $folder $name [list $pattern $replacement]]
     }
 } -body {
-    lmap name $variants {
+    lmap {name netlist} $variants {
         progress "drawing the test netlist with a multiplier of 2 on $name"
-        set out [file join $folder $name]
-        set failed [catch {draw_layout [file join $out fdota.spice] $out} message]
-        set where none
-        regexp {:(\d+: \S+: (?:m|MF|mult) other than 1 is not drawn)} $message -> where
-        list $failed $where [file exists [file join $out fdota.gds]]
+        layout_failure $netlist
     }
 } -cleanup {
     removeDirectory layout_multiplier
-} -result {{1 {54: XCCA: MF other than 1 is not drawn} 0} {1 {52: XRZA: m other than 1 is not drawn} 0} {1 {44: XM9A: m other than 1 is not drawn} 0}}
+} -result {{1 {52: XRZA: m other than 1 is not drawn} 0} {1 {44: XM9A: m other than 1 is not drawn} 0}}
 
 test layout_sizes-3.5 {a pin at a device that the floorplan does not place fails the layout and leaves no GDS} -setup {
     set folder [makeDirectory layout_pin]
@@ -271,6 +310,76 @@ test layout_sizes-3.5 {a pin at a device that the floorplan does not place fails
 } -cleanup {
     removeDirectory layout_pin
 } -result {1 1 0}
+
+test layout_sizes-3.6 {each Miller capacitor with MF=2 and m=2 is drawn as two plates of its size in parallel} -setup {
+    set folder [makeDirectory layout_plates]
+    set netlist [netlist_variant $folder two {
+        {(\nXCCA [^\n]*) W=27 L=27 MF=1 m=1\n} "\\1 W=22 L=22 MF=2 m=2\n"
+        {(\nXCCB [^\n]*) W=27 L=27 MF=1 m=1\n} "\\1 W=22 L=22 MF=2 m=2\n"
+    }]
+} -body {
+    progress "drawing the test netlist with two 22 um plates for each Miller capacitor"
+    set gds [draw_layout $netlist [file dirname $netlist]]
+    progress "extracting the plates of XCCA and XCCB"
+    lmap instance {XCCA XCCB} {drawn_plates $gds $instance}
+} -cleanup {
+    removeDirectory layout_plates
+} -result {{2 {{22 x 22}} 1 outp 1} {2 {{22 x 22}} 1 outn 1}}
+
+test layout_sizes-3.7 {a side outside what Magic's generator draws fails the layout with its line and leaves no GDS} -setup {
+    set folder [makeDirectory layout_side]
+    set variants {}
+    foreach {name replacement} {
+        wide {W=30.5 L=27}
+        long {W=27 L=30.5}
+        narrow {W=1.5 L=27}
+    } {
+        lappend variants $replacement [netlist_variant $folder $name \
+            [list {(\nXCCA [^\n]*) W=27 L=27 } "\\1 $replacement "]]
+    }
+} -body {
+    lmap {sides netlist} $variants {
+        progress "drawing the test netlist with XCCA at $sides"
+        layout_failure $netlist
+    }
+} -cleanup {
+    removeDirectory layout_side
+} -result {{1 {54: XCCA: W=30.5 is above 30 um, the largest side that Magic's generator draws} 0} {1 {54: XCCA: L=30.5 is above 30 um, the largest side that Magic's generator draws} 0} {1 {54: XCCA: W=1.5 is below 2 um, the smallest side that Magic's generator draws} 0}}
+
+test layout_sizes-3.8 {a Miller capacitor at the generator's largest side, 30 um, is drawn at that size} -setup {
+    set folder [makeDirectory layout_largest]
+    set netlist [netlist_variant $folder largest {
+        {(\nXCCA [^\n]*) W=27 L=27 } "\\1 W=30 L=30 "
+        {(\nXCCB [^\n]*) W=27 L=27 } "\\1 W=30 L=30 "
+    }]
+} -body {
+    progress "drawing the test netlist with 30 um Miller capacitors"
+    set gds [draw_layout $netlist [file dirname $netlist]]
+    lmap instance {XCCA XCCB} {drawn_plates $gds $instance}
+} -cleanup {
+    removeDirectory layout_largest
+} -result {{1 {{30 x 30}} 1 outp 1} {1 {{30 x 30}} 1 outn 1}}
+
+test layout_sizes-3.9 {an MF that is not a whole positive number, or an m that differs from it, fails the layout with its line and leaves no GDS} -setup {
+    set folder [makeDirectory layout_plate_count]
+    set variants {}
+    foreach {name replacement} {
+        single_m {MF=2 m=1}
+        zero {MF=0 m=0}
+        garbled {MF=2x m=2}
+        half {MF=1.5 m=1.5}
+    } {
+        lappend variants $replacement [netlist_variant $folder $name \
+            [list {(\nXCCA [^\n]*) MF=1 m=1\n} "\\1 $replacement\n"]]
+    }
+} -body {
+    lmap {counts netlist} $variants {
+        progress "drawing the test netlist with XCCA at $counts"
+        layout_failure $netlist
+    }
+} -cleanup {
+    removeDirectory layout_plate_count
+} -result {{1 {54: XCCA: m=1 differs from MF=2, the number of plates drawn} 0} {1 {54: XCCA: MF=0 is not a positive number} 0} {1 {54: XCCA: MF=2x is not a positive number} 0} {1 {54: XCCA: MF=1.5 is not a whole number of plates} 0}}
 
 cleanupTests
 if {$::tcltest::testSingleFile} {
