@@ -102,7 +102,7 @@ set pitch_x 320
 set pitch_y 200
 
 proc attributes {name kind size} {
-    set keys [dict get {nfet {W L nf} pfet {W L nf} rxhi L rhi L rhi035 L mim {W L}} $kind]
+    set keys [dict get {nfet {W L nf} pfet {W L nf} rxhi L rhi L rhi035 L mim {W L MF}} $kind]
     foreach key [dict keys $size] {
         if {$key ni $keys} {fail "$name has $key, which a $kind does not take"}
     }
@@ -123,10 +123,10 @@ proc attributes {name kind size} {
             return "name=$name L=[dict get $size L] model=$model spiceprefix=X mult=1"
         }
         mim {
-            foreach key {W L} {
+            foreach key {W L MF} {
                 if {![dict exists $size $key]} {fail "$name has no $key"}
             }
-            return "name=$name model=cap_mim_m3_1 W=[dict get $size W] L=[dict get $size L] MF=1 spiceprefix=X"
+            return "name=$name model=cap_mim_m3_1 W=[dict get $size W] L=[dict get $size L] MF=[dict get $size MF] spiceprefix=X"
         }
     }
     fail "$name: unknown kind $kind"
