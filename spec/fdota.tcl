@@ -35,7 +35,7 @@ stage2 {L 0.5 gmid {7 10} nf 4} {Short second-stage pfet for a high p2, its gm/I
 bias {vds_pair 0.3 vsd_load 0.4} {Drops on RB2 and RB1: saturation margin for the pair and the loads at the slow cold corners.}
 
 # Compensation and sense
-cc {min 1.0e-12 max 2.0e-12 step 0.5} {MIM Cc range, square plates on a 0.5 um grid of the side.}
+cc {min 1.0e-12 max 2.6e-12 step 0.5} {MIM Cc range, square plates on a 0.5 um grid of the side, more than one plate above about 1.8 pF.}
 rz {ratio 1.7 least 1.3} {Rz is 1.7/gm2 at its worst corner, and never below 1.3/gm2 (DR4).}
 sense {ratio 10 capacitor {W 7 L 7}} {Each sense resistor at least ten times the second-stage output resistance. Its bypass MIM puts the sense zero near 1.6 MHz.}
 

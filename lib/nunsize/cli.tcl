@@ -8,8 +8,9 @@ namespace eval nunsize {
         char   {-device -L -corners -temp ?-j? ?-tables? ?-plot?}
         lookup {-device -L -corner -temp -vds -vsb -gmid ?-tables?}
         spot   {-device -corner -temp -vds -vsb -gmid ?-L? ?-tables?}
-        plan   {?-sizes? ?-tables? ?-out?}
+        plan   {?-sizes? ?-tables? ?-out? ?-schematic?}
         emit   {-xschem ?-check? ?-plan? ?-folder?}
+        proof  {-expect -values -rows -tolerance ?-limits?}
     }
     variable about {
         help   "print this list"
@@ -18,6 +19,7 @@ namespace eval nunsize {
         spot   "hold table points against a separate ngspice operating point and AC run"
         plan   "size a block from its spec file (plan SPEC ...) and the tables, or predict given sizes"
         emit   "write the planned sizes into the xschem schematic and its testbenches"
+        proof  "hold a plan's predicted rows against simulated values at the worst corner"
     }
 }
 
@@ -78,7 +80,7 @@ proc nunsize::options {subcommand arguments} {
     }
 
     set values [dict create]
-    set flags {-plot -check}
+    set flags {-plot -check -schematic}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set name [lindex $arguments $index]
         if {$name ni $known} {
@@ -173,6 +175,11 @@ proc nunsize::main {arguments} {
             }
             emit {
                 if {![emit::command [options emit $rest]]} {
+                    return 1
+                }
+            }
+            proof {
+                if {![proof::command [options proof $rest]]} {
                     return 1
                 }
             }

@@ -220,6 +220,9 @@ proc nunsize::plan::record {where key record fields} {
                 foreach item $value {
                     positive $where "$key $name" $item
                 }
+                if {[lindex $value 0] > [lindex $value 1]} {
+                    nunsize::fail "$where: $key $name has its least [lindex $value 0] above its greatest [lindex $value 1]"
+                }
             }
         }
     }
@@ -276,6 +279,18 @@ proc nunsize::plan::op {state polarity process temp length vds vsb idw {width ""
     return $point
 }
 
+# Return the width in m by which the kit shifts a device's Vth at a corner:
+# its total width on the schematic, the width of one finger in the layout,
+# which extraction turns into one device for each finger
+proc nunsize::plan::shift_width {state sizes name} {
+    set width [expr {[size $sizes $name W] * 1e-6}]
+    if {[dict exists $state devices] && [dict get $state devices] eq "schematic"} {
+        return $width
+    }
+    set fingers [expr {[dict exists $sizes $name nf] ? [dict get $sizes $name nf] : 1}]
+    return [expr {$width / $fingers}]
+}
+
 # Return the current density of a mirror copy at the reference's VGS and its
 # own VDS, by Newton steps in the log of the current from a guess
 proc nunsize::plan::copy_density {state polarity process temp length width vgs vds guess} {
@@ -317,6 +332,7 @@ proc nunsize::plan::corner_figures {state sizes corner} {
     foreach name {MB1 MB2 MB5 ME0 M0 M11A MB7 M1A M3A ME1A MB3 MB6 MX ME2A M7A M8A MB4 M5A M9A} {
         set W($name) [expr {[size $sizes $name W] * 1e-6}]
         set L($name) [size $sizes $name L]
+        set SW($name) [shift_width $state $sizes $name]
     }
     foreach name {RB1 RB2 RZA RSA} {
         set R($name) [nunsize::passive::resistance $passives [kind_of $name] $res $temp [size $sizes $name L]]
@@ -328,29 +344,29 @@ proc nunsize::plan::corner_figures {state sizes corner} {
 
     # Reference diode and the nfet copies, with their early voltages
     set density [expr {$ibias / $W(MB1)}]
-    set ref [op $state n $process $temp $L(MB1) 1.0 0 $density $W(MB1)]
-    set ref [op $state n $process $temp $L(MB1) [dict get $ref vgs] 0 $density $W(MB1)]
+    set ref [op $state n $process $temp $L(MB1) 1.0 0 $density $SW(MB1)]
+    set ref [op $state n $process $temp $L(MB1) [dict get $ref vgs] 0 $density $SW(MB1)]
     set vgsRef [dict get $ref vgs]
     set earlyN [expr {[dict get $ref gm_gds] / [dict get $ref gm_id]}]
-    set copyN [list apply {{state process temp length ibias wRef vgsRef early width vds} {
+    set copyN [list apply {{state process temp length ibias wRef vgsRef early width shiftWidth vds} {
         set guess [expr {$ibias / $wRef * (1 + $vds / $early) / (1 + $vgsRef / $early)}]
-        expr {$width * [nunsize::plan::copy_density $state n $process $temp $length $width $vgsRef $vds $guess]}
+        expr {$width * [nunsize::plan::copy_density $state n $process $temp $length $shiftWidth $vgsRef $vds $guess]}
     }} $state $process $temp $L(MB1) $ibias $W(MB1) $vgsRef $earlyN]
 
     # Second stage
-    set i2 [{*}$copyN $W(M11A) $vcm]
-    set m9 [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$i2 / $W(M9A)}] $W(M9A)]
-    set m11 [op $state n $process $temp $L(M11A) $vcm 0 [expr {$i2 / $W(M11A)}] $W(M11A)]
+    set i2 [{*}$copyN $W(M11A) $SW(M11A) $vcm]
+    set m9 [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$i2 / $W(M9A)}] $SW(M9A)]
+    set m11 [op $state n $process $temp $L(M11A) $vcm 0 [expr {$i2 / $W(M11A)}] $SW(M11A)]
     set o1 [expr {$vdd - [dict get $m9 vgs]}]
 
     # PMOS reference, its copies and the load bias. The drains of MB5, MB2 and ME0
     # are taken at fixed estimates (a VSG and a drop below vdd, a VGS below vcm),
     # because they enter only through the early-voltage correction.
-    set iMB5 [{*}$copyN $W(MB5) [expr {$vdd - 1.4}]]
+    set iMB5 [{*}$copyN $W(MB5) $SW(MB5) [expr {$vdd - 1.4}]]
     set vsdLoad [expr {$iMB5 * $R(RB1)}]
-    set iMB2 [{*}$copyN $W(MB2) [expr {$vdd - 1.3}]]
+    set iMB2 [{*}$copyN $W(MB2) $SW(MB2) [expr {$vdd - 1.3}]]
     set i7 [expr {$iMB2 * $W(M7A) / $W(MB3)}]
-    set m7 [op $state p $process $temp $L(M7A) $vsdLoad 0 [expr {$i7 / $W(M7A)}] $W(M7A)]
+    set m7 [op $state p $process $temp $L(M7A) $vsdLoad 0 [expr {$i7 / $W(M7A)}] $SW(M7A)]
     set earlyP [expr {[dict get $m7 gm_gds] / [dict get $m7 gm_id]}]
     set iMB6 [expr {$iMB2 * $W(MB6) / $W(MB3)}]
     set iMX [expr {$iMB2 * $W(MX) / $W(MB3)}]
@@ -359,24 +375,24 @@ proc nunsize::plan::corner_figures {state sizes corner} {
     set vdsPair [expr {$iMB6 * $R(RB2)}]
     set tail [expr {$vcm - 1.0}]
     for {set pass 0} {$pass < 3} {incr pass} {
-        set i0 [{*}$copyN $W(M0) [expr {max($tail, 0.05)}]]
+        set i0 [{*}$copyN $W(M0) $SW(M0) [expr {max($tail, 0.05)}]]
         set iPair [expr {$i0 - $iMB6}]
         if {$iPair <= 0} {
             nunsize::fail "at $process, [format %g $vdd] V, [format %g $temp] C the tail carries no more than the cascode bias"
         }
-        set m1 [op $state n $process $temp $L(M1A) $vdsPair [expr {max($tail, 0.0)}] [expr {$iPair / 2 / $W(M1A)}] $W(M1A)]
+        set m1 [op $state n $process $temp $L(M1A) $vdsPair [expr {max($tail, 0.0)}] [expr {$iPair / 2 / $W(M1A)}] $SW(M1A)]
         set tail [expr {$vcm - [dict get $m1 vgs]}]
     }
     set n1 [expr {$tail + $vdsPair}]
-    set m3 [op $state n $process $temp $L(M3A) [expr {$o1 - $n1}] $n1 [expr {$iPair / 2 / $W(M3A)}] $W(M3A)]
+    set m3 [op $state n $process $temp $L(M3A) [expr {$o1 - $n1}] $n1 [expr {$iPair / 2 / $W(M3A)}] $SW(M3A)]
     set p1 [expr {$vdd - $vsdLoad}]
-    set m5 [op $state p $process $temp $L(M5A) [expr {$p1 - $o1}] $vsdLoad [expr {$iPair / 2 / $W(M5A)}] $W(M5A)]
+    set m5 [op $state p $process $temp $L(M5A) [expr {$p1 - $o1}] $vsdLoad [expr {$iPair / 2 / $W(M5A)}] $SW(M5A)]
 
     # Common-mode split: M8 takes what the tail leaves after M7
     set i8 [expr {$iPair / 2 - $i7}]
-    set iME0 [{*}$copyN $W(ME0) [expr {$vcm - 1.0}]]
+    set iME0 [{*}$copyN $W(ME0) $SW(ME0) [expr {$vcm - 1.0}]]
     if {$i8 > 0} {
-        set m8 [op $state p $process $temp $L(M8A) $vsdLoad 0 [expr {$i8 / $W(M8A)}] $W(M8A)]
+        set m8 [op $state p $process $temp $L(M8A) $vsdLoad 0 [expr {$i8 / $W(M8A)}] $SW(M8A)]
         set vsgME2A [dict get $m8 vgs]
         set iME1A [expr {$i8 * $W(ME2A) / $W(M8A) * (1 + $vsgME2A / $earlyP) / (1 + $vsdLoad / $earlyP)}]
         set gm8 [expr {$i8 * [dict get $m8 gm_id]}]
@@ -388,7 +404,7 @@ proc nunsize::plan::corner_figures {state sizes corner} {
     }
     set iME1B [expr {$iME0 - $iME1A}]
     set me1 [op $state n $process $temp $L(ME1A) [expr {$vdd - $vcm}] [expr {$vcm - 1.0}] \
-        [expr {$iME0 / 2 / $W(ME1A)}] $W(ME1A)]
+        [expr {$iME0 / 2 / $W(ME1A)}] $SW(ME1A)]
     set gmME1 [expr {[dict get $me1 gm_id] * $iME0 / 2}]
     set cmError [expr {2 * ($iME1A - $iME0 / 2) / $gmME1}]
     set low [expr {$iME0 - $iMX}]
@@ -396,7 +412,7 @@ proc nunsize::plan::corner_figures {state sizes corner} {
     set cmMargin [expr {min($iME1A - $low, $iME0 - $iME1A) / $range}]
 
     # Saturation margin of the signal path and the sources, VDS - VDSAT
-    set m0 [op $state n $process $temp $L(M0) [expr {max($tail, 0.05)}] 0 [expr {$i0 / $W(M0)}] $W(M0)]
+    set m0 [op $state n $process $temp $L(M0) [expr {max($tail, 0.05)}] 0 [expr {$i0 / $W(M0)}] $SW(M0)]
     set saturation ""
     foreach {name device vds} [list M0 $m0 $tail M1A $m1 $vdsPair M3A $m3 [expr {$o1 - $n1}] \
             M5A $m5 [expr {$p1 - $o1}] M7A $m7 $vsdLoad M9A $m9 [expr {$vdd - $vcm}] M11A $m11 $vcm] {
@@ -492,6 +508,7 @@ proc nunsize::plan::slew_inputs {state corner sizes here} {
         set W($name) [expr {[size $sizes $name W] * 1e-6}]
         set L($name) [size $sizes $name L]
         set nf($name) [expr {[dict exists $sizes $name nf] ? [dict get $sizes $name nf] : 1}]
+        set SW($name) [shift_width $state $sizes $name]
     }
     set step [dict get $spec step]
     set gateStep [expr {[dict get $step drive] / 4.0}]
@@ -500,16 +517,16 @@ proc nunsize::plan::slew_inputs {state corner sizes here} {
     set vgsHalf [dict get $m1 vgs]
     set dvt $gateStep
     for {set pass 0} {$pass < 2} {incr pass} {
-        set m1Full [op $state n $process $temp $L(M1A) $vdsPair [expr {$tail + $dvt}] [expr {$iPair / $W(M1A)}] $W(M1A)]
+        set m1Full [op $state n $process $temp $L(M1A) $vdsPair [expr {$tail + $dvt}] [expr {$iPair / $W(M1A)}] $SW(M1A)]
         set dvt [expr {max($gateStep - ([dict get $m1Full vgs] - $vgsHalf), 0.0)}]
     }
 
     # Cascode bias diode MB7 and its source MB6
     set rb2 [expr {$tail + $vdsPair}]
-    set mb7 [op $state n $process $temp $L(MB7) 1.0 $rb2 [expr {$iMB6 / $W(MB7)}] $W(MB7)]
-    set mb7 [op $state n $process $temp $L(MB7) [dict get $mb7 vgs] $rb2 [expr {$iMB6 / $W(MB7)}] $W(MB7)]
+    set mb7 [op $state n $process $temp $L(MB7) 1.0 $rb2 [expr {$iMB6 / $W(MB7)}] $SW(MB7)]
+    set mb7 [op $state n $process $temp $L(MB7) [dict get $mb7 vgs] $rb2 [expr {$iMB6 / $W(MB7)}] $SW(MB7)]
     set vbnc [expr {$rb2 + [dict get $mb7 vgs]}]
-    set mb6 [op $state p $process $temp $L(MB6) [expr {max($vdd - $vbnc, 0.05)}] 0 [expr {$iMB6 / $W(MB6)}] $W(MB6)]
+    set mb6 [op $state p $process $temp $L(MB6) [expr {max($vdd - $vbnc, 0.05)}] 0 [expr {$iMB6 / $W(MB6)}] $SW(MB6)]
 
     # Junctions: a device's drain capacitance less its gate-drain part, and a
     # source scaled from it by the diffusion areas of its fingers
@@ -547,10 +564,11 @@ proc nunsize::plan::slew_inputs {state corner sizes here} {
     foreach name {ME2A M8A ME1A} {
         set W($name) [expr {[size $sizes $name W] * 1e-6}]
         set L($name) [size $sizes $name L]
+        set SW($name) [shift_width $state $sizes $name]
     }
     set iMirror [expr {max($iME1A, 0.05 * [dict get $spec ibias])}]
-    set me2 [op $state p $process $temp $L(ME2A) 1.0 0 [expr {$iMirror / $W(ME2A)}] $W(ME2A)]
-    set me2 [op $state p $process $temp $L(ME2A) [dict get $me2 vgs] 0 [expr {$iMirror / $W(ME2A)}] $W(ME2A)]
+    set me2 [op $state p $process $temp $L(ME2A) 1.0 0 [expr {$iMirror / $W(ME2A)}] $SW(ME2A)]
+    set me2 [op $state p $process $temp $L(ME2A) [dict get $me2 vgs] 0 [expr {$iMirror / $W(ME2A)}] $SW(ME2A)]
     set mirrorNode [expr {([dict get $me2 cgg_w] + [dict get $me2 cdd_w]) * $W(ME2A) \
         + [dict get $me1 cdd_w] * $W(ME1A) + [dict get $spec wiring mirror]}]
     if {$m8 ne ""} {
@@ -574,7 +592,7 @@ proc nunsize::plan::slew_inputs {state corner sizes here} {
     set factors {}
     set shifts {}
     foreach current [list $iRise $iFall] {
-        set m9 [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$current / $W(M9A)}] $W(M9A)]
+        set m9 [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$current / $W(M9A)}] $SW(M9A)]
         set gm9 [expr {[dict get $m9 gm_id] * $current}]
         lappend factors [expr {1.0 / (1 + ($gout + $gm9 / [dict get $m9 gm_gds]) / $gm9)}]
         lappend shifts [expr {$vsgRest - [dict get $m9 vgs]}]
@@ -1463,8 +1481,8 @@ proc nunsize::plan::search {state choice base screen aims options gmids} {
                 lappend missed [format "%s reaches %.4g at %s against the limit %g" $name $value $corner $limit]
             }
         }
-        nunsize::fail "infeasible: [join $missed {; }] (the best of [llength $candidates] candidates,\
-            [llength $rejected] more rejected by a relation); no sizes written" 1
+        puts "plan: no candidate meets every limit: [llength $candidates] tried, [llength $rejected] rejected by a relation"
+        nunsize::fail "infeasible: [join $missed {; }]; no sizes written" 1
     }
     return [dict create choice [dict get $chosen choice] candidates [llength $candidates] \
         rejected [llength $rejected]]
@@ -1619,6 +1637,19 @@ proc nunsize::plan::command {specPath options} {
     set cell [file rootname [file tail $specPath]]
     set start [clock milliseconds]
     set state [setup $specPath $tables]
+
+    # Predict the schematic: no wiring and nothing lost to extraction
+    if {[dict exists $options -schematic]} {
+        if {![dict exists $options -sizes]} {
+            nunsize::usage "plan: -schematic predicts given sizes, so it needs -sizes"
+        }
+        foreach key {wiring loss} {
+            dict for {name value} [dict get $state spec $key] {
+                dict set state spec $key $name 0.0
+            }
+        }
+        dict set state devices schematic
+    }
     set corners [dict size [dict get $state limits corners]]
     set aims [aims $state]
 
@@ -1627,6 +1658,10 @@ proc nunsize::plan::command {specPath options} {
         set figures [evaluate $state $sizes]
         puts "plan: figures predicted for the sizes of [dict get $options -sizes] at $corners corners"
         report $state $sizes $figures
+        if {[dict exists $options -out]} {
+            write_file [file join $out $cell.expect] [expect_text $state $cell $figures]
+            puts "plan: wrote [file join $out $cell.expect]"
+        }
         puts "plan: [expr {([clock milliseconds] - $start) / 1000.0}] s wall"
         return
     }
