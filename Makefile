@@ -28,7 +28,8 @@ PLAN := build/plan/fdota.sizes
 SPEC := spec/fdota.tcl
 
 # Every target that shares its name with a folder must stay phony.
-.PHONY: all setup netlist layout char plots model-load plan emit emit-check signoff layout-check unit test clean
+.PHONY: all setup netlist layout char plots model-load plan emit emit-check signoff layout-check relation-check \
+	unit test clean
 
 # The whole flow from a fresh clone
 all: setup char plan emit-check netlist layout signoff layout-check
@@ -119,10 +120,31 @@ layout-check:
 	echo "make layout-check: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
 	exit $$status
 
+# Hold the slew relation against tb_step at the worst corner, on the drawn
+# schematic at every corner and on the extracted netlist of the last sign-off
+# run, within 5 %
+RELATION := build/relation
+relation-check: netlist
+	@start=$$(date +%s); status=0; \
+	corners=$$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/fdota.limits.toml | paste -sd, -); \
+	signoff sim signoff/fdota.toml step --schematic -j $$(nproc) --out $(RELATION)/schematic --corner "$$corners" \
+		> $(RELATION).log 2>&1 || { tail -5 $(RELATION).log; status=1; }; \
+	[ $$status -ne 0 ] || bin/nunsize plan $(SPEC) -sizes $(NETLIST) -schematic -expect $(RELATION)/schematic.expect \
+		> /dev/null || status=$$?; \
+	for pair in $(RELATION)/schematic.expect:$(RELATION)/schematic/spec/values.csv \
+			$(PLAN:.sizes=.expect):build/signoff/fdota/spec/values.csv; do \
+		[ $$status -eq 0 ] || break; \
+		bin/nunsize proof -expect $${pair%%:*} -values $${pair#*:} -rows slew -tolerance 5 \
+			> $(RELATION)/proof.log 2>&1 || status=1; \
+		grep -h '^proof\|^nunsize' $(RELATION)/proof.log; \
+	done; \
+	echo "make relation-check: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
+	exit $$status
+
 unit: netlist char
 	tclsh tests/all.tcl
 
-test: setup char plan emit-check netlist layout unit signoff layout-check
+test: setup char plan emit-check netlist layout unit signoff layout-check relation-check
 
 clean:
 	rm -rf build

@@ -77,14 +77,16 @@ only_toplevel=true
 value=".param vdd=3.3
 
 * Each analysis takes ngspice's transient operating point, as tb_diffloop does. Its steps are
-* 100 ns over 4 us, because with 20 ns steps over 2 us it ran for minutes without finishing at
-* ss_2v97_m40 under the sign-off run's settings. It leaves the charging current of its last
-* step in the branch currents, so the supply current serves only as a sign check. The AC analysis keeps its operating point (keepopinfo), which saves
-* the bench a separate op analysis.
+* 100 ns over 8 us. Shorter runs (20 ns over 2 us, 100 ns over 4 us) ran for minutes without
+* finishing at some corners of the extracted block under the sign-off run's settings, and
+* 100 ns over 8 us finished at all 85 corners of the extracted block of commit 04d943c and of the
+* block planned after it, in under 4 s each. It leaves the charging current of its last step in
+* the branch currents, so the supply current serves only as a sign check. The AC analysis keeps
+* its operating point (keepopinfo), which saves the bench a separate op analysis.
 .option klu keepopinfo
 
 .control
-optran 0 0 0 100n 4u 0
+optran 0 0 0 100n 8u 0
 
 * voltage injection
 ac dec 10 1 1g

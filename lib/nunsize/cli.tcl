@@ -8,7 +8,7 @@ namespace eval nunsize {
         char   {-device -L -corners -temp ?-j? ?-tables? ?-plot?}
         lookup {-device -L -corner -temp -vds -vsb -gmid ?-tables?}
         spot   {-device -corner -temp -vds -vsb -gmid ?-L? ?-tables?}
-        plan   {?-sizes? ?-tables? ?-out? ?-schematic?}
+        plan   {?-sizes? ?-tables? ?-out? ?-schematic? ?-expect?}
         emit   {-xschem ?-check? ?-plan? ?-folder?}
         proof  {-expect -values -rows -tolerance ?-limits?}
     }

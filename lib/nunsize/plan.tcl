@@ -531,7 +531,7 @@ proc nunsize::plan::slew_inputs {state corner sizes here} {
     # Junctions: a device's drain capacitance less its gate-drain part, and a
     # source scaled from it by the diffusion areas of its fingers
     set drain [list apply {{device width} {expr {([dict get $device cdd_w] - [dict get $device cgd_w]) * $width}}}]
-    set sourceRatio [list apply {{fingers} {expr {double(($fingers + 2) / 2) / (($fingers + 1) / 2)}}}]
+    set sourceRatio [list apply {{fingers} {expr {double((int($fingers) + 2) / 2) / ((int($fingers) + 1) / 2)}}}]
     set overlap [list apply {{device width} {expr {[dict get $device cgd_w] * $width}}}]
     set bulk [list apply {{device width} {
         expr {([dict get $device cgg_w] - [dict get $device cgs_w] - [dict get $device cgd_w]) * $width}
@@ -1453,19 +1453,24 @@ proc nunsize::plan::search {state choice base screen aims options gmids} {
 
     # Take the least supply among the candidates that meet every aim; else the
     # largest least margin to the aims among those that meet every limit; else
-    # the largest least margin to the limits
+    # the fewest rows past their limits, then the largest least margin
     set chosen ""
     set rank ""
     foreach candidate $candidates {
         if {[dict get $candidate aim] >= 0} {
-            set key [list 3 [expr {-[dict get $candidate supply]}]]
+            set key [list 3 0 [expr {-[dict get $candidate supply]}]]
         } elseif {[dict get $candidate limit] >= 0} {
-            set key [list 2 [dict get $candidate aim]]
+            set key [list 2 0 [dict get $candidate aim]]
         } else {
-            set key [list 1 [dict get $candidate limit]]
+            set missed 0
+            foreach item [dict get $candidate misses] {
+                if {[lindex $item 1] < 0} {
+                    incr missed
+                }
+            }
+            set key [list 1 [expr {-$missed}] [dict get $candidate limit]]
         }
-        if {$rank eq "" || [lindex $key 0] > [lindex $rank 0]
-                || ([lindex $key 0] == [lindex $rank 0] && [lindex $key 1] > [lindex $rank 1])} {
+        if {$rank eq "" || [ranks_above $key $rank]} {
             set rank $key
             set chosen $candidate
         }
@@ -1486,6 +1491,19 @@ proc nunsize::plan::search {state choice base screen aims options gmids} {
     }
     return [dict create choice [dict get $chosen choice] candidates [llength $candidates] \
         rejected [llength $rejected]]
+}
+
+# Return 1 when a rank key comes before another: each item greater, in order
+proc nunsize::plan::ranks_above {key other} {
+    foreach mine $key theirs $other {
+        if {$mine > $theirs} {
+            return 1
+        }
+        if {$mine < $theirs} {
+            return 0
+        }
+    }
+    return 0
 }
 
 # Return the Rz length that keeps ratio/gm2 at every corner, gm2 scaled from a base run
@@ -1643,6 +1661,11 @@ proc nunsize::plan::command {specPath options} {
         if {![dict exists $options -sizes]} {
             nunsize::usage "plan: -schematic predicts given sizes, so it needs -sizes"
         }
+    }
+    if {[dict exists $options -expect] && ![dict exists $options -sizes]} {
+        nunsize::usage "plan: -expect writes the figures of given sizes, so it needs -sizes"
+    }
+    if {[dict exists $options -schematic]} {
         foreach key {wiring loss} {
             dict for {name value} [dict get $state spec $key] {
                 dict set state spec $key $name 0.0
@@ -1658,9 +1681,9 @@ proc nunsize::plan::command {specPath options} {
         set figures [evaluate $state $sizes]
         puts "plan: figures predicted for the sizes of [dict get $options -sizes] at $corners corners"
         report $state $sizes $figures
-        if {[dict exists $options -out]} {
-            write_file [file join $out $cell.expect] [expect_text $state $cell $figures]
-            puts "plan: wrote [file join $out $cell.expect]"
+        if {[dict exists $options -expect]} {
+            write_file [dict get $options -expect] [expect_text $state $cell $figures]
+            puts "plan: wrote [dict get $options -expect]"
         }
         puts "plan: [expr {([clock milliseconds] - $start) / 1000.0}] s wall"
         return
