@@ -15,7 +15,7 @@ wiring output 190e-15 {fdota's wiring on each output (sign-off run of 069ea85), 
 wiring tail 254e-15 {fdota's wiring on the tail, vbnc and rb2 (sign-off run of 069ea85), kept because this spec has no layout of its own.}
 wiring cascode 16e-15 {fdota's wiring on each cascode node (sign-off run of 069ea85), kept because this spec has no layout of its own.}
 wiring mirror 113e-15 {fdota's wiring on vcmfb (sign-off run of 069ea85), kept because this spec has no layout of its own.}
-loss slew 0.74 {fdota's slew loss to extraction (sign-off run of 069ea85, 9.99 against 10.73 V/us at fs_2v97_m40_rchigh), kept because this spec has no layout of its own.}
+loss slew 0.17 {fdota's slew loss to extraction beyond the relation (sign-off run of 04d943c, 12.53 against 12.70 V/us at fs_2v97_m40_rchigh), kept because this spec has no layout of its own.}
 loss cmfb_pm 10 {fdota's CMFB phase margin loss to extraction (DR19), kept because this spec has no layout of its own.}
 loss gbw 0.46 {fdota's GBW loss to extraction (sign-off run of 069ea85 at ss_2v97_125), kept because this spec has no layout of its own.}
 loss dc_gain 0.44 {fdota's dc_gain loss to extraction (sign-off run of 069ea85 at fs_2v97_125_rclow), kept because this spec has no layout of its own.}
