@@ -27,11 +27,32 @@ CHAR_ARGS := -L {0.5 1 2} -corners {tt ss ff sf fs} -temp {-40 27 125}
 PLAN := build/plan/fdota.sizes
 SPEC := spec/fdota.tcl
 
-# Every target that shares its name with a folder must stay phony.
-.PHONY: all setup netlist layout char plots model-load plan emit emit-check signoff layout-check unit test clean
+# The output, exit status and verdict (last line) of the last sign-off run
+SIGNOFF_OUTPUT := build/signoff-run/output.txt
+SIGNOFF_STATUS := build/signoff-run/status
+VERDICT := build/signoff-run/verdict
 
-# The whole flow from a fresh clone
-all: setup char plan emit-check netlist layout signoff layout-check
+# Run a target in a make of its own, then print the kept sign-off verdict as
+# the last line. Fail when a step failed or no verdict was kept. Under make -n
+# the line still runs (it calls make), so it only lists the steps there.
+define verdict_last
++@if [ -n "$(findstring n,$(firstword -$(MAKEFLAGS)))" ]; then exec $(MAKE) --no-print-directory $(1); fi; \
+rm -f $(VERDICT); status=0; \
+$(MAKE) --no-print-directory $(1) || status=$$?; \
+if [ -s $(VERDICT) ]; then cat $(VERDICT); \
+else echo "make: no sign-off verdict (signoff run did not run, or stopped before its verdict line)"; status=1; fi; \
+exit $$status
+endef
+
+# Every target that shares its name with a folder must stay phony.
+.PHONY: all flow setup netlist layout char plots model-load plan emit emit-check signoff layout-check unit test \
+	flow-test clean
+
+# The whole flow from a fresh clone, with the sign-off verdict last
+all:
+	$(call verdict_last,flow)
+
+flow: setup char plan emit-check netlist layout signoff layout-check
 
 setup:
 	mkdir -p $(HOME)/.xschem build
@@ -98,10 +119,15 @@ model-load:
 		echo "model load by $$deck: $$(( ($$(date +%s%N) - start) / 1000000 )) ms wall, $$(grep -o 'i(vd) = .*' $$deck.out)"; \
 	done; done
 
-# Print the wall time of the sign-off run, and keep its exit status
+# Keep the verdict line of the sign-off run, print the wall time, and keep
+# its exit status. The old verdict goes first, so that a run that stops early
+# leaves none.
 signoff: netlist layout
-	@start=$$(date +%s); status=0; \
-	signoff run signoff/fdota.toml || status=$$?; \
+	@rm -f $(VERDICT) $(SIGNOFF_OUTPUT) $(SIGNOFF_STATUS); mkdir -p $(dir $(VERDICT)); \
+	start=$$(date +%s); \
+	{ signoff run signoff/fdota.toml; echo $$? > $(SIGNOFF_STATUS); } | tee $(SIGNOFF_OUTPUT); \
+	status=$$(cat $(SIGNOFF_STATUS) 2> /dev/null || echo 1); \
+	tail -n 1 $(SIGNOFF_OUTPUT) | grep '^SIGNOFF ' > $(VERDICT) || rm -f $(VERDICT); \
 	echo "signoff run: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
 	exit $$status
 
@@ -122,7 +148,11 @@ layout-check:
 unit: netlist char
 	tclsh tests/all.tcl
 
-test: setup char plan emit-check netlist layout unit signoff layout-check
+# The flow with the unit tests, with the sign-off verdict last
+test:
+	$(call verdict_last,flow-test)
+
+flow-test: setup char plan emit-check netlist layout unit signoff layout-check
 
 clean:
 	rm -rf build

@@ -496,7 +496,8 @@ test char-4.7 {an L or a temperature that was not characterised is refused} -bod
 test char-4.8 {a missing table names the char command that makes it} -body {
     lassign [run [list lookup -device pfet_g5v0d10v5 -L 1 -corner ss -temp 27 -vds 1 -vsb 0 -gmid 8 \
         -tables $small]] status output errors
-    list $status [string match "*make it with: nunsize char -device pfet_g5v0d10v5 -L {1} -corners {ss} -temp {27}" $errors]
+    list $status [string match \
+        "*make it with: nunsize char -device pfet_g5v0d10v5 -L {1} -corners {ss} -temp {27} -tables $small" $errors]
 } -result {1 1}
 
 test char-4.9 {a number option that is not a number is refused} -body {
@@ -572,6 +573,66 @@ test char-4.14 {the library call refuses an infinite L as the command does} -bod
     list [catch {nunsize::table::point $tables nfet_g5v0d10v5 tt Inf 27 1 0 8} message] \
         [string match "*length 'Inf' is not a finite number*" $message]
 } -result {1 1}
+
+# Return the process corners of the kit's combined library, read apart from the look-up
+proc kit_corners {} {
+    set corners {}
+    dict for {name lines} [nunsize::kit::sections [nunsize::kit::library_path]] {
+        if {[lsearch -regexp $lines {(?i)^\.include\s.*parameters_fet_(tt|ss|ff|sf|fs)\.spice}] >= 0
+                && ![regexp {_mm$|^mc$} $name]} {
+            lappend corners $name
+        }
+    }
+    return $corners
+}
+
+test char-4.15 {a corner the kit lacks fails naming the kit's corners, with no char command} -body {
+    set corners [kit_corners]
+    set results {}
+    foreach folder [list $tables $small] {
+        lassign [run [list lookup -device nfet_g5v0d10v5 -L 1 -corner xx -temp 27 -vds 1.65 -vsb 0 -gmid 12 \
+            -tables $folder]] status output errors
+        set unnamed {}
+        foreach corner $corners {
+            if {![regexp "\\m$corner\\M" $errors]} {
+                lappend unnamed $corner
+            }
+        }
+        lappend results $status [llength [split $errors \n]] [string match "*corner 'xx' is not in the kit*" $errors] \
+            [expr {$unnamed eq ""}] [string match "*nunsize char -*" $errors]
+    }
+    progress "kit corners: [join $corners {, }]"
+    list [lsort $corners] $results
+} -result {{ff fs hh hl lh ll sf ss tt} {2 1 1 1 0 2 1 1 1 0}}
+
+test char-4.16 {a corner whose models draw random numbers fails, with no char command} -body {
+    lassign [run [list lookup -device nfet_g5v0d10v5 -L 1 -corner tt_mm -temp 27 -vds 1.65 -vsb 0 -gmid 12 \
+        -tables $small]] status output errors
+    list $status [string match "*corner 'tt_mm' sets MC_MM_SWITCH=1, so its models draw random numbers*" $errors] \
+        [string match "*process corners tt, *" $errors] [string match "*nunsize char -*" $errors]
+} -result {2 1 1 0}
+
+test char-4.17 {the char command named for a missing table of a kit corner makes the table the look-up reads} -body {
+    set folder [makeDirectory named-tables]
+    set arguments [list lookup -device nfet_g5v0d10v5 -L 1 -corner ss -temp 27 -vds 1.65 -vsb 0 -gmid 12 -tables $folder]
+    lassign [run $arguments] before output errors
+    set named ""
+    regexp {make it with: nunsize (char .*)$} $errors -> named
+    set expected "char -device nfet_g5v0d10v5 -L {1} -corners {ss} -temp {27} -tables $folder"
+    lassign [run $named] charStatus
+    lassign [run $arguments] after output
+    list $before [expr {$named eq $expected}] $charStatus $after [dict exists [printed $output] vgs]
+} -result {1 1 0 0 1}
+
+test char-4.18 {with the kit name nokit a missing table fails naming the kit, and a table present still reads} -body {
+    lassign [run [list lookup -device nfet_g5v0d10v5 -L 1 -corner ss -temp 27 -vds 1.65 -vsb 0 -gmid 12 \
+        -tables $small] {PDK nokit}] missingStatus output missingErrors
+    lassign [run [list lookup -device nfet_g5v0d10v5 -L 1 -corner tt -temp 27 -vds 1.65 -vsb 0 -gmid 12 \
+        -tables $small] {PDK nokit}] presentStatus output
+    list $missingStatus [string match "*no table *ss.tsv, and no char command can be named for it:\
+        PDK nokit not found at */nokit (set PDK_ROOT and PDK)" $missingErrors] \
+        [string match "*nunsize char -*" $missingErrors] $presentStatus [dict exists [printed $output] vgs]
+} -result {1 1 0 0 1}
 
 # Comparison of the spot check
 

@@ -125,13 +125,13 @@ proc run {arguments} {
     return [list $status $output $errors]
 }
 
-# Return the predicted rows of a plan's output: row to typical, worst, corner, aim, limit, margin
+# Return the predicted rows of a plan's output: row to unit, typical, worst, corner, aim, limit, margin
 proc rows {output} {
     set result [dict create]
     foreach line [split $output \n] {
-        if {[regexp {^([a-z_]+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(-?[0-9.]+)%$} $line -> row \
-                typical worst corner aim limit margin]} {
-            dict set result $row [dict create typical $typical worst $worst corner $corner aim $aim \
+        if {[regexp {^([a-z_]+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(-?[0-9.]+)%$} $line -> row \
+                unit typical worst corner aim limit margin]} {
+            dict set result $row [dict create unit $unit typical $typical worst $worst corner $corner aim $aim \
                 limit $limit margin $margin]
         }
     }
@@ -906,6 +906,28 @@ test plan-13.3 {the split of the committed spec keeps its margin at every corner
     progress "CMFB range margin least $least"
     list $status [expr {$least >= 0.3}]
 } -result {0 1}
+
+# The printed report
+
+test plan-14.1 {the report gives each resistor's model, width and length, each capacitor's plates, and a unit on every row} -body {
+    lassign [plan $small -sizes [file join $cases emit_hand.sizes]] status output
+    set resistors {}
+    set capacitors {}
+    foreach line [split $output \n] {
+        if {[regexp {^(R\w+)\s+(res_\w+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> name type width length kohm]} {
+            lappend resistors "$name $type $width $length"
+        } elseif {[regexp {^(C\w+)\s+(cap_mim_m3_1)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> name type \
+                width length plates plate total]} {
+            lappend capacitors "$name $width $length $plates [expr {abs($total - $plates * $plate) <= 1e-3 * $total}]"
+        }
+    }
+    progress "resistors: [join $resistors {, }]"
+    list $status $resistors $capacitors [dict map {row values} [rows $output] {dict get $values unit}] \
+        [regexp -line {^device +W/um +L/um +nf +I/uA$} $output] [string match "*W is the total width of the nf fingers*" $output]
+} -result {0 {{RB1 res_high_po_0p35 0.35 39} {RB2 res_high_po_0p35 0.35 59} {RZA res_high_po_1p41 1.41 9}\
+    {RZB res_high_po_1p41 1.41 9} {RSA res_xhigh_po_0p35 0.35 144} {RSB res_xhigh_po_0p35 0.35 144}}\
+    {{CCA 27 27 1 1} {CCB 27 27 1 1} {CSA 7 7 1 1} {CSB 7 7 1 1}}\
+    {supply_current uA dc_gain dB gbw MHz pm deg slew V/us dc_gain_stretch dB offset_sigma mV} 1 1}
 
 cd $startFolder
 cleanupTests

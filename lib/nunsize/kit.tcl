@@ -91,14 +91,14 @@ proc nunsize::kit::corner_models {corner} {
         nunsize::fail "corner '$corner': [file tail $path] has no such section\
             (it has [join [dict keys $sections] {, }])" 2
     }
+    set switch [random_switch [dict get $sections $corner]]
+    if {$switch ne ""} {
+        nunsize::fail "corner '$corner' sets $switch, so its models draw random numbers;\
+            a table takes a process corner such as tt, ss, ff, sf or fs" 2
+    }
     set folder [file dirname $path]
     set lines [list "* section $corner of $path"]
     foreach line [dict get $sections $corner] {
-        if {[regexp -nocase {^\.param\s+(MC_MM_SWITCH|MC_PR_SWITCH)\s*=\s*(\S+)} $line -> name value]
-                && $value != 0} {
-            nunsize::fail "corner '$corner' sets $name=$value, so its models draw random numbers;\
-                a table takes a process corner such as tt, ss, ff, sf or fs" 2
-        }
         if {[regexp -nocase {^\.include\s+"?([^"]+)"?$} $line -> file]} {
             set file [file join $folder $file]
             if {![file isfile $file]} {
@@ -109,6 +109,54 @@ proc nunsize::kit::corner_models {corner} {
         lappend lines $line
     }
     return [join $lines \n]\n
+}
+
+# Return the Monte Carlo switch that the lines of a section turn on, or nothing
+proc nunsize::kit::random_switch {lines} {
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\s+(MC_MM_SWITCH|MC_PR_SWITCH)\s*=\s*(\S+)} $line -> name value]
+                && $value != 0} {
+            return $name=$value
+        }
+    }
+    return ""
+}
+
+# Return the corners that char makes tables of: every section of the combined
+# library that draws no random numbers, with the section whose transistor
+# parameters it includes (ll takes those of tt)
+proc nunsize::kit::table_corners {} {
+    set corners [dict create]
+    dict for {name lines} [sections [library_path]] {
+        if {[random_switch $lines] ne ""} {
+            continue
+        }
+        set process $name
+        foreach line $lines {
+            regexp -nocase {^\.include\s.*parameters_fet_(\w+)\.spice"?$} $line -> process
+        }
+        dict set corners $name $process
+    }
+    return $corners
+}
+
+# Return the table corners in words: the process corners, then the corners
+# that take the transistors of another
+proc nunsize::kit::describe_corners {corners} {
+    set own {}
+    set borrowed [dict create]
+    dict for {name process} $corners {
+        if {$name eq $process} {
+            lappend own $name
+        } else {
+            dict lappend borrowed $process $name
+        }
+    }
+    set text "the process corners [join $own {, }]"
+    dict for {process names} $borrowed {
+        append text ", and [join $names {, }] with the transistors of $process"
+    }
+    return $text
 }
 
 # Return a card of the unit device at one L, for a subcircuit instance

@@ -1555,33 +1555,64 @@ proc nunsize::plan::report {state sizes figures} {
     variable capacitors
     set typical [dict get $state typical]
     set here [dict get $figures $typical]
+    set passives [dict get $state passives]
+
+    # Print the transistors
     puts [format "%-6s %8s %6s %4s %10s" device W/um L/um nf I/uA]
     foreach name [dict keys $devices] {
         set size [dict get $sizes $name]
         puts [format "%-6s %8g %6g %4d %10.2f" $name [dict get $size W] [dict get $size L] \
             [expr {[dict exists $size nf] ? int([dict get $size nf]) : 1}] [expr {[dict get $here currents $name] * 1e6}]]
     }
-    set passives [dict get $state passives]
-    foreach name [dict keys $resistors] {
-        puts [format "%-6s %8s %6g %4s %10s  %.4g kohm at typical" $name "" [dict get $sizes $name L] "" "" \
-            [expr {[nunsize::passive::resistance $passives [kind_of $name] nom 27.0 [dict get $sizes $name L]] * 1e-3}]]
-    }
-    foreach name $capacitors {
-        puts [format "%-6s %8g %6g %4s %10s  %.4g pF at typical" $name [dict get $sizes $name W] [dict get $sizes $name L] \
-            "" "" [expr {[nunsize::passive::capacitance $passives nom [dict get $sizes $name W] [dict get $sizes $name L]] * 1e12}]]
-    }
+    puts "W is the total width of the nf fingers, and I the drain current at $typical."
+
+    # Print the resistors; each model name ends in its width, 0p35 for 0.35 um
     puts ""
-    puts [format "%-16s %10s %10s  %-20s %8s %8s %8s" row typical worst corner aim limit margin]
+    puts [format "%-9s %-18s %6s %6s %10s" resistor type W/um L/um R/kohm]
+    foreach name [dict keys $resistors] {
+        set model [dict get $nunsize::passive::resistors [kind_of $name] model]
+        if {![regexp {^sky130_fd_pr__(\w+_(\d+)p(\d+))$} $model -> type whole fraction]} {
+            nunsize::fail "report: the resistor model $model of $name does not end in its width"
+        }
+        set length [dict get $sizes $name L]
+        puts [format "%-9s %-18s %6g %6g %10.4g" $name $type $whole.$fraction $length \
+            [expr {[nunsize::passive::resistance $passives [kind_of $name] nom 27.0 $length] * 1e-3}]]
+    }
+    puts "R is the resistance at typical passives and 27 C."
+
+    # Print the capacitors, one plate and all MF plates in parallel
+    puts ""
+    puts [format "%-9s %-18s %6s %6s %4s %9s %9s" capacitor type W/um L/um MF plate/pF total/pF]
+    set type [regsub {^sky130_fd_pr__} $nunsize::passive::capacitor ""]
+    foreach name $capacitors {
+        set plate [expr {[nunsize::passive::capacitance $passives nom [dict get $sizes $name W] \
+            [dict get $sizes $name L]] * 1e12}]
+        set count [plates $sizes $name]
+        puts [format "%-9s %-18s %6g %6g %4g %9.4g %9.4g" $name $type [dict get $sizes $name W] \
+            [dict get $sizes $name L] $count $plate [expr {$plate * $count}]]
+    }
+    puts "W and L are the sides of one plate, and the capacitance is at typical passives."
+
+    # Print each predicted row at typical and at its worst corner
+    set units {idd_ua uA gain_db dB gbw_mhz MHz pm_deg deg slew_vus V/us offset_mv mV}
+    puts ""
+    puts [format "%-16s %-5s %10s %10s  %-20s %8s %8s %8s" row unit typical worst corner aim limit margin]
     dict for {row aim} [aims $state] {
         set figure [dict get $aim figure]
+        if {![dict exists $units $figure]} {
+            nunsize::fail "report: no unit known for the figure $figure of row $row"
+        }
         lassign [worst $figures $figure [dict get $aim sense]] name value
         if {$row eq "offset_sigma"} {
             set name $typical
             set value [dict get $here $figure]
         }
-        puts [format "%-16s %10.4g %10.4g  %-20s %8.4g %8.4g %7.1f%%" $row [dict get $here $figure] $value $name \
-            [dict get $aim aim] [dict get $aim limit] [expr {100 * [margin_of $value [dict get $aim limit] [dict get $aim sense]]}]]
+        puts [format "%-16s %-5s %10.4g %10.4g  %-20s %8.4g %8.4g %7.1f%%" $row [dict get $units $figure] \
+            [dict get $here $figure] $value $name [dict get $aim aim] [dict get $aim limit] \
+            [expr {100 * [margin_of $value [dict get $aim limit] [dict get $aim sense]]}]]
     }
+
+    # Print the typical corner and each worst corner
     puts ""
     set worstOf [dict create $typical typical]
     dict for {row aim} [aims $state] {
@@ -1590,20 +1621,26 @@ proc nunsize::plan::report {state sizes figures} {
             dict lappend worstOf $name $row
         }
     }
-    puts [format "%-20s %7s %7s %7s %7s %7s %7s %7s %9s  %s" corner gm1/uS gm2/uS gbw/MHz pm/deg \
-        slew gain/dB idd/uA offset/mV "worst of"]
+    puts [format "%-20s %7s %7s %7s %7s %11s %7s %7s %9s  %s" corner gm1/uS gm2/uS gbw/MHz pm/deg \
+        slew/(V/us) gain/dB idd/uA offset/mV "worst of"]
     dict for {corner rows} $worstOf {
         set values [dict get $figures $corner]
-        puts [format "%-20s %7.1f %7.1f %7.2f %7.2f %7.2f %7.2f %7.1f %9.2f  %s" $corner \
+        puts [format "%-20s %7.1f %7.1f %7.2f %7.2f %11.2f %7.2f %7.1f %9.2f  %s" $corner \
             {*}[lmap figure {gm1_us gm2_us gbw_mhz pm_deg slew_vus gain_db idd_ua offset_mv} {
                 dict get $values $figure}] [join $rows {, }]]
     }
+
+    # Print the figures that the relations check
+    set notes {rz_gm2 " (Rz times gm2, no unit)" cm_margin " (fraction of the CMFB range)"}
     puts ""
     foreach {figure sense label} {gm1_us 1 "gm1/uS" gm2_us 1 "gm2/uS" rz_gm2 1 "Rz gm2" cm_margin 1 "CMFB range margin" \
             cm_error_mv -1 "cm error/mV" cm_error_mv 1 "cm error/mV" p2_mhz 1 "p2/MHz" c1_ff -1 "C1/fF" \
             c2_ff -1 "C2/fF" itail_ua 1 "pair/uA" saturation_mv 1 "VDS-VDSAT/mV"} {
         lassign [worst $figures $figure $sense] name value
         set extra ""
+        if {[dict exists $notes $figure]} {
+            set extra [dict get $notes $figure]
+        }
         if {$figure eq "saturation_mv"} {
             set extra " ([dict get $figures $name saturation_device])"
         }

@@ -24,9 +24,25 @@ proc nunsize::table::number {options name} {
     return $value
 }
 
-# Return the command that makes a missing table
-proc nunsize::table::maker {device corner lengths temps} {
-    return "nunsize char -device $device -L {$lengths} -corners {$corner} -temp {$temps}"
+# Return the char command that makes a missing table, or fail naming the kit's
+# corners when char cannot make a table of the corner
+proc nunsize::table::maker {device corner lengths temps {tables build/char}} {
+    set corners [nunsize::kit::table_corners]
+    if {![dict exists $corners $corner]} {
+        set library [file tail [nunsize::kit::library_path]]
+        set sections [nunsize::kit::sections [nunsize::kit::library_path]]
+        set reason "is not in the kit"
+        if {[dict exists $sections $corner]} {
+            set reason "sets [nunsize::kit::random_switch [dict get $sections $corner]], so its models draw random numbers"
+        }
+        nunsize::usage "corner '$corner' $reason, and nunsize char makes no table of it\
+            ($library has [nunsize::kit::describe_corners $corners])"
+    }
+    set command "nunsize char -device $device -L {$lengths} -corners {$corner} -temp {$temps}"
+    if {[file normalize $tables] ne [file normalize build/char]} {
+        append command " -tables $tables"
+    }
+    return $command
 }
 
 # Read a table once and keep it; fail on a missing or garbled file
@@ -35,7 +51,14 @@ proc nunsize::table::load {tables device corner {lengths {0.5 1 2}} {temps {-40 
     variable curves
     set path [file join $tables $device $corner.tsv]
     if {![file isfile $path]} {
-        nunsize::fail "no table $path; make it with: [maker $device $corner $lengths $temps]"
+        try {
+            set command [maker $device $corner $lengths $temps $tables]
+        } trap {NUNSIZE 2} {message} {
+            nunsize::usage "no table $path: $message"
+        } trap {NUNSIZE} {message} {
+            nunsize::fail "no table $path, and no char command can be named for it: $message"
+        }
+        nunsize::fail "no table $path; make it with: $command"
     }
     set stamp [list [file mtime $path] [file size $path]]
     if {[dict exists $cache $path] && [dict get $cache $path stamp] eq $stamp} {
