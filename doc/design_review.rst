@@ -1,9 +1,9 @@
 Design review of fdota
 ======================
 
-This table takes its findings from Design review of the plan, numbered DR1 to DR14 as there, and DR15 to DR19 from its section Review of the first block as built. That document states that the plan was changed for each finding and that no requirement was eased. What the review itself did is described there, not here.
+This table takes its findings from Design review of the plan, numbered DR1 to DR14 as there, DR15 to DR19 from its section Review of the first block as built, and DR20 to DR23 from its section Review of the re-sized block. That document states that the plan was changed for each finding and that no requirement was eased. What the review itself did is described there, not here.
 
-A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status as of the sizing tool's first block: fdota sized by ``nunsize plan`` and written by ``nunsize emit``. The sign-off figures quoted below come from one run: ``.ci/run`` on a clean clone of commit 2232c08 with an empty home folder, pinned to 2 cores, on 2026-12-25. In that run drc, lvs and pex passed, and the testbenches dc and diffloop ran at all 85 corners on the extracted netlist: supply_current at most 272.1 uA, dc_gain at least 102.3 dB, gbw at least 25.46 MHz and pm at least 63.80 deg, all met.
+A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status after the repair of the slew relation: fdota planned by ``nunsize plan`` with the corrected relation and written by ``nunsize emit`` in commit 749f256. Unless a row names another run, its sign-off figures come from ``make signoff`` on commit 749f256 (4 cores), where drc, lvs, pex and faults passed and the testbenches dc, diffloop, cmloop and step ran at all 85 corners on the extracted netlist: SIGNOFF_FIGURES.
 
 Findings
 --------
@@ -21,9 +21,9 @@ Findings
    * - DR1
      - When the pair is fully steered, each Cc carries half the tail current, so each output slews at Itail/(2 Cc) and not at Itail/Cc. A block budgeted at Itail/Cc reaches about half its expected slew rate, and the proof would be off by a factor of 2 at every corner.
      - Breaks the slew row and the proof.
-     - The single-ended rate Itail/(2 (Cc + Cgd2)) is budgeted and predicted, which needs Itail/Cc of 30 V/us or more. The proof compares single-ended figures.
+     - The single-ended rate is budgeted and predicted. The plan's relation starts from Ipair/(2 (Cc + Cgd2)) of each output and takes off what the gain -1 step of tb_step costs the slower edge (finding DR21).
      - slew row at 85 corners, ``nunsize proof``, plan relation
-     - open (``nunsize plan`` sizes the tail for the single-ended rate Itail/(2 (Cc + Cgd2)) at the high-capacitance corners with the extraction loss of the spec, and prints it at every corner. The step bench and the proof are not built)
+     - covered (the step testbench measures both edges of both outputs at 85 corners, DR1_FIGURE. ``make relation-check`` holds the plan's single-ended prediction against it at the worst corner on the schematic and on the extracted netlist, and ``nunsize proof`` fails a factor of 2 at any corner. The proof of gm1 and gm2 at every corner is not built)
    * - DR2
      - In the feedback-factor-1 testbenches the block has a second stable state with the outputs at 0 V, the pair and the second stage off and the first-stage outputs at vdd. The CMFB can only lower the load current, so it cannot leave that state. The supply row still passes while gain, GBW, phase margin and cm_step fail.
      - Breaks binding rows.
@@ -47,7 +47,7 @@ Findings
      - Breaks a binding row.
      - fdota has the pins cmsense and cmin, which every testbench and every parent strap together. The cmloop bench places its probe between them.
      - cmfb_pm row, LVS ports
-     - covered (LVS checks both ports. tb_cmloop places Tian's probe between them and measures cmfb_pm at all 85 corners on the extracted netlist, 57.75 deg at worst at sf_2v97_125_rclow in the CI run of d722f85)
+     - covered (LVS checks both ports. tb_cmloop places Tian's probe between them and measures cmfb_pm at all 85 corners on the extracted netlist, DR5_FIGURE)
    * - DR6
      - With 90 to 120 uA in the second stage and an uncascoded first stage, gain and phase margin exclude each other. A second stage at L = 1 um makes C1 too large, and at L = 0.5 um the two stages give about 78 dB against 80 dB.
      - Breaks dc_gain or pm.
@@ -65,7 +65,7 @@ Findings
      - Breaks the CI budget.
      - The full datasheet runs in ``make datasheet`` with the corner files that nunsize builds. CI runs ``nunsize verify`` at the typical corner only, and the README records the measured CI time.
      - measured CI time
-     - open (the README records 2054 s for the whole CI run of commit 2232c08 on 2 cores, of which ``signoff run`` took 1710 s, measured without the CACE datasheet and ``nunsize verify``, which are not built)
+     - open (the README records DR8_TIME, measured without the CACE datasheet and ``nunsize verify``, which are not built)
    * - DR9
      - GBW was sized by gm1/(2 pi Cc) but is measured at the 0 dB crossing, which lies near 0.88 of it when p2 is 1.6 GBW. A block sized to the formula reads about 17.6 MHz at ss_2v97_125_rchigh.
      - Erodes margin, and breaks the gbw row if sized to the formula.
@@ -89,7 +89,7 @@ Findings
      - Breaks the flow if the fault expects the slew row.
      - None for the slew row, because it is out of reach by physics. cc_halved is one fault entry that must fail the pm row.
      - sign-off faults check (pm)
-     - covered (the fault cc_halved fails spec:pm, 42.48 deg at ss_2v97_125_rclow with 49 of 85 corners under 55 deg, in the CI run of d722f85. No fault entry expects the slew row)
+     - covered (the fault cc_halved fails spec:pm, DR12_FIGURE. No fault entry expects the slew row)
    * - DR13
      - An input pair drawn ABBA over BAAB maps A onto A under a mirror about the vertical axis. The first-stage outputs then cannot be routed as mirror images, and the 2 % symmetry check could pass only by tuning wires.
      - Minor, own check.
@@ -130,10 +130,33 @@ Findings
    * - DR19
      - The static output common-mode error is +0.9 mV at tt on the schematic and -10.9 mV on the extracted netlist, so the layout takes up to 15 of the 20 mV of the cm_step and startup rows. Extraction also costs 8 to 10 deg of CMFB phase margin and 1.2 to 1.6 V/us of slew rate.
      - Erodes binding margins.
-     - Trace the static error to the layout and mend it there. The plan carries the extracted wiring capacitance of the first-stage outputs and the outputs, with the run named, into its predictions.
-     - cmstep and startup rows, plan predictions against sign-off, ``make layout-check`` and tests/extraction.test
-     - open (the spec carries the wiring capacitances and the losses, each naming its source, and Sizing of fdota sets the predictions beside the sign-off figures. The layout is mended as Layout of fdota describes: ``make layout-check`` holds the wiring's share of the static output common-mode error within 3 mV at all 85 corners, and it was 0.038 mV at most in the CI run of 777c0ce, against 11.37 mV in the CI run of 8120bfb. Up to 8.1 mV between the extracted block and the schematic as drawn remain at the fs and sf corners, because the kit shifts the threshold of a device of many fingers by less than that of its fingers drawn apart. The cmstep and startup benches, and the CMFB phase margin and slew rate on the extracted netlist, are not measured yet)
-
+     - Trace the static error to the layout and mend it there. The plan carries the extracted wiring capacitance of the first-stage outputs, the outputs, the tail and the nodes that ride on it, the cascode nodes and the CMFB mirror node, with the run named, into its predictions.
+     - cmstep and startup rows, plan predictions against sign-off, ``make layout-check``, ``make relation-check`` and tests/extraction.test
+     - open (the spec carries the wiring capacitances and the losses, each naming its run, and Sizing of fdota sets the predictions beside the sign-off figures. The layout is mended as Layout of fdota describes, and ``make layout-check`` holds the wiring's share of the static output common-mode error within 3 mV at all 85 corners. cmfb_pm and slew are measured on the extracted netlist at all 85 corners, and the slew relation with the extracted wiring reads within 5 % of the step testbench there (DR21). The cmstep and startup benches are not built)
+   * - DR20
+     - Mismatch alone moves the static output common mode past the 20 mV of the cm_step and startup rows: 30 fixed-seed samples of dc on the extracted netlist gave -20.1 to +14.6 mV at tt_3v30_27 and -26.3 to +11.2 mV at fs_2v97_125_rchigh, 4 of 30 past 20 mV. The CMFB corrects an imbalance of the separate mirrors only through gm(ME1A), about 90 uS.
+     - Breaks cm_step and startup in about one part in eight.
+     - Raise the CMFB transconductance about threefold and enlarge the mirror references and copies that set the balance. The plan predicts the sigma of the common-mode error, and rows of the sign-off configuration hold it over 30 samples.
+     - common-mode error over 30 samples, plan prediction, cm_step and startup rows
+     - open (left to the start-up issue: the CMFB and the mirrors are as before, and no row or prediction holds the common mode over mismatch yet)
+   * - DR21
+     - The plan's slew relation read high: 11.52 V/us predicted at fs_2v97_m40_rchigh where the step testbench measured 9.989 V/us after extraction. The tail node's capacitance makes the rising edge 13 to 18 % slower than the falling one, and for another load the relation read 9 to 20 % high on the schematic.
+     - Breaks the slew row.
+     - The plan predicts both edges of the gain -1 step from the pair's own current, the capacitance of the tail and of the nodes that ride on it (vbnc, rb2 and the cascode nodes), the common-mode kick of the step and the CMFB that takes it back through a lag, the first-stage outputs and the second stage's finite gain, and takes the slower. fdota is re-planned with it.
+     - slew row at 85 corners, ``make relation-check``, plan-14.x, proof-1.x
+     - covered (``make relation-check`` holds the relation within 5 % of tb_step at its worst corner on the schematic, DR21_SCHEMATIC, and on the extracted netlist, DR21_EXTRACTED. The slew row is met at all 85 corners and ``fdota:spec:slew`` is dropped from the open items)
+   * - DR22
+     - A second specification (a heavier load and a lower slew limit) stopped the plan on the common-mode split at the smallest tail, could not use more than one MIM plate, and fitted only with the second stage's gm/ID changed by hand.
+     - The tool fits one block.
+     - A relation that fails for a candidate rejects it and the search goes on over the second stage's gm/ID range of the spec, the Cc options on one or more equal plates, the tail and the sink. A spec that no candidate meets ends in a line that starts with ``infeasible:`` and names the row that misses most first. The layout generator draws several plates in parallel and refuses a side past 30 um.
+     - plan tests with two specifications of the project's own, plan-15.x, layout_sizes-3.6 to 3.9
+     - covered (tests/specs.test plans the specifications heavy (5 pF) and light (1 pF), emits each into a scratch copy and holds its rows on the schematic at the plan's worst corners. plan-15.6 plans a spec whose smallest tails fail the split. DR22_SPECS)
+   * - DR23
+     - ``nunsize emit`` wrote the load and the reference current into tb_dc and tb_diffloop only, so a plan for another load signed off cmfb_pm and slew at the wrong load, and a plain emit reverted a changed size without naming it.
+     - Silently wrong figures.
+     - Every testbench of the cell takes ``{cload}`` and ``{iref}`` from a PLAN block that emit writes from the plan's testbench lines, and emit names every value that it changes.
+     - emit tests over every testbench
+     - covered (emit-4.1 emits a plan for 5 pF and 12 uA into a scratch copy with a testbench added and netlists every testbench, and emit-4.2 shows a changed size and a changed testbench value named with and without -check)
 Notes for the designers
 -----------------------
 

@@ -14,7 +14,7 @@ wiring output 190e-15 {Wiring on each output in the sign-off run of 069ea85.}
 wiring tail 254e-15 {Wiring on the tail, vbnc and rb2, which move with the tail, in the sign-off run of 069ea85.}
 wiring cascode 16e-15 {Wiring on each cascode node in the sign-off run of 069ea85.}
 wiring mirror 113e-15 {Wiring on vcmfb, the CMFB mirror node, in the sign-off run of 069ea85.}
-loss slew 0.39 {V/us that the sign-off runs fell short of the slew relation at the worst slew corner, fs_2v97_m40_rchigh, the larger of 0.17 (run of 04d943c, 12.53 against 12.70) and 0.39 (run of 6c611f4, 11.37 against 11.76).}
+loss slew 0.17 {V/us that the sign-off run of 04d943c fell short of the slew relation at the worst slew corner, fs_2v97_m40_rchigh (12.53 against 12.70).}
 loss cmfb_pm 10 {Degrees of CMFB phase margin lost to extraction, scratch cmloop bench of the design review (DR19).}
 loss gbw 0.46 {MHz that the sign-off run of 069ea85 fell short of the plan at the worst gbw corner, ss_2v97_125 (26.50 against 26.96).}
 loss dc_gain 0.44 {dB that the sign-off run of 069ea85 fell short of the plan at the worst dc_gain corner, fs_2v97_125_rclow (101.88 against 102.32).}

@@ -10,6 +10,8 @@ and the flow with the unit tests, as CI does, with
 
     make test
 
+The last line of both is the verdict of the sign-off run. They fail when any step fails or when no verdict was kept, and their last line then says so.
+
 ## fdota
 
 fdota is a two-stage fully differential Miller op-amp with resistive-sense continuous-time common-mode feedback (CMFB). It runs from one 3.3 V rail (2.97 to 3.63 V) and drives 2 pF on each output. The first stage is a telescopic cascode with an NMOS input pair, and the second stage is a PMOS common source on each side with an NMOS current sink. Every device is a thick-oxide device of the SKY130 PDK. Every bias is derived from the `ibias` reference current, and a start-up branch pulls the block out of its all-off state at power-up.
@@ -69,7 +71,7 @@ and writes one table for each device and corner under `build/char/`, with plots 
 
     bin/nunsize lookup -device nfet_g5v0d10v5 -L 1 -corner tt -temp 27 -vds 1.65 -vsb 0 -gmid 12
 
-and hold a table against a separate ngspice simulation with `bin/nunsize spot`. `bin/nunsize help` lists every subcommand. The grid, the columns, the look-up and the checks are described in Device tables of nunsize. `make plots` copies fresh plots into `doc/`, and `make model-load` times a load of the models by `.lib` against direct includes.
+and hold a table against a separate ngspice simulation with `bin/nunsize spot`. A missing table is named with the `nunsize char` command that makes it. A corner that the kit lacks, or one whose models draw random numbers (such as `tt_mm`), is refused with the list of the kit's corners. `bin/nunsize help` lists every subcommand. The grid, the columns, the look-up and the checks are described in Device tables of nunsize. `make plots` copies fresh plots into `doc/`, and `make model-load` times a load of the models by `.lib` against direct includes.
 
 ## Sizing
 
@@ -77,15 +79,23 @@ and hold a table against a separate ngspice simulation with `bin/nunsize spot`. 
 
     bin/nunsize plan spec/fdota.tcl
 
-It prints every device's W, L, nf and current at the typical corner, and each predicted row at typical and at its worst corner with the aim and the limit. It writes `build/plan/fdota.sizes` (the sizes, and the values that the testbenches take from the plan) and `build/plan/fdota.expect` (every predicted figure at every corner of the limits file, 1/gm2 for the Rz sweep among them). A spec whose limits no design reaches fails with a line that starts with `infeasible:`, names the row and the best figure reached, and writes no sizes. A missing table is named with the `nunsize char` command that makes it. `make plan` runs it and prints its wall time. How the plan sizes fdota is described in Sizing of fdota.
+It prints every transistor's total width W over its nf fingers, L, nf and current at the typical corner. It prints each resistor's model, width, length and resistance, and each MIM capacitor's plate size, plate count MF and total capacitance. Each predicted row is printed with its unit at typical and at its worst corner, with the aim and the limit. It writes `build/plan/fdota.sizes` (the sizes, and the load and reference current that every testbench takes from the plan) and `build/plan/fdota.expect` (every predicted figure at every corner of the limits file, 1/gm2 for the Rz sweep among them). The plan tries candidates over the second stage's gm/ID range, the Cc options of the spec (one plate up to 30 um a side, two or more equal plates above that), the tail and the sink. A candidate whose relations fail (the common-mode split, a saturation margin, a range) is rejected and the search goes on. A spec whose limits no candidate reaches fails with a line that starts with `infeasible:`, names the row that misses most first with the best figure reached, and writes no sizes. A missing table is named with the `nunsize char` command that makes it. `make plan` runs it and prints its wall time. How the plan sizes fdota is described in Sizing of fdota.
 
 You write the planned sizes into the schematic with
 
     bin/nunsize emit -xschem fdota
 
-which changes only the size attributes of `xschem/fdota.sch` and the plan's values in the testbenches, and leaves every file as it was when any check fails. Commit the schematic after an emit. `bin/nunsize emit -xschem fdota -check` (`make emit-check`) writes nothing and fails, naming each device, when the committed sizes differ from a fresh plan. CI runs it, so a size changed by hand in the schematic fails CI. To predict the figures of sizes that the plan did not choose, give them as a sizes file or a netlist:
+which changes only the size attributes of `xschem/fdota.sch` (W, L, nf and the MIM plate count MF) and the PLAN block of every testbench, prints each value that it changes with its old and new value (for example `emit: M11A W 85 -> 90 (xschem/fdota.sch)`), and leaves every file as it was when any check fails. Commit the schematic after an emit. `bin/nunsize emit -xschem fdota -check` (`make emit-check`) writes nothing and fails, printing the same lines, when the committed sizes or testbench values differ from a fresh plan. CI runs it, so a size changed by hand in the schematic fails CI. To predict the figures of sizes that the plan did not choose, give them as a sizes file or a netlist:
 
     bin/nunsize plan spec/fdota.tcl -sizes build/netlist/fdota.spice
+
+Add `-expect FILE` to write the predicted figures of those sizes at every corner, and `-schematic` to predict the schematic as drawn: no wiring, nothing lost to extraction, and every transistor as one device of its total width. A plan otherwise predicts the extracted layout, where each finger is a device of its own, because the kit's corner models shift the threshold by a factor that falls with a device's width.
+
+You hold a plan's predicted rows against simulated figures with
+
+    bin/nunsize proof -expect build/plan/fdota.expect -values build/signoff/fdota/spec/values.csv -rows {slew pm} -tolerance 5
+
+which reads the values that `signoff run` or `signoff sim` wrote, prints the prediction beside the simulated figure at every corner, and fails when the prediction at the row's worst simulated corner is further off than the tolerance (in percent) or when any corner is a factor of 2 or more apart. `make relation-check` runs it for the slew row on the schematic (`signoff sim` of tb_step at all 85 corners) and on the extracted netlist of the last sign-off run.
 
 `xschem/draw_fdota.tcl` types out the schematic's topology. It keeps no sizes and takes them from a sizes file (`tclsh xschem/draw_fdota.tcl build/plan/fdota.sizes`), so you need it only when the topology changes.
 
@@ -99,21 +109,22 @@ A spec file holds the design's own choices. Each statement is a key, its values 
 | load | F | load capacitance of each output |
 | ibias | A | reference current that the testbenches drive |
 | margin | fraction | margin aimed for on every predicted binding row at its worst corner |
-| wiring | first_stage or output, F | extracted wiring capacitance of each first-stage output or output |
-| loss | slew (V/us), cmfb_pm or pm (deg), gbw (MHz) or dc_gain (dB) | what extraction takes from a row beyond the wiring capacitance; slew and cmfb_pm must be given, the others are 0 when not given |
+| wiring | first_stage, output, tail, cascode or mirror, F | extracted wiring capacitance of each first-stage output, each output, the tail with vbnc and rb2 (the nodes that ride on it), each cascode node, and vcmfb; all five must be given |
+| loss | slew (V/us), cmfb_pm or pm (deg), gbw (MHz) or dc_gain (dB) | what extraction takes from a row beyond the relation with the wiring capacitance; slew and cmfb_pm must be given, the others are 0 when not given |
 | mirror | nfet or pfet, {device width L fingers} | the reference device and the unit finger of every current source of that polarity |
 | copies | {device fingers ...} | fixed bias branches in unit fingers |
 | cmfb | {gain share margin} | M8 to ME2A ratio, share of ME0 in ME1A at balance, least margin of the CMFB range at every corner |
 | pair | {L nf step gmid} | input pair L, fingers, width step per finger, gm/ID range at typical |
 | cascode | nfet or pfet, {L gmid nf bias_nf} | cascodes and their bias copies at one current density |
-| stage2 | {L gmid nf} | second-stage pfet |
+| stage2 | {L gmid nf} | second-stage pfet, gm/ID a range {least greatest} that the plan searches in steps of 1 /V |
 | bias | {vds_pair vsd_load} | drops on RB2 and RB1 |
-| cc | {min max step} | Cc range in F, square MIM plates on a grid of the side in um |
+| cc | {min max step} | Cc range in F, square MIM plates of at most 30 um a side on a grid of the side in um, two or more equal plates in parallel above one plate's value |
 | rz | {ratio least} | Rz times gm2 at its worst corner, and its least value |
 | sense | {ratio capacitor} | sense resistor against the second-stage output resistance, size of the bypass MIM |
+| step | {feedback drive} | the gain -1 circuit of tb_step that the slew relation predicts: feedback resistor in ohm, differential step in V |
 | size | device, {W L nf} | a device that no relation sets |
 
-To size fdota for another load or bandwidth, copy `spec/fdota.tcl`, change `load`, point `limits` at a limits file with your rows, and run the plan on the copy. The output files are named after the spec file.
+To size fdota for another load or bandwidth, copy `spec/fdota.tcl`, change `load`, point `limits` at a limits file with your rows, and run the plan on the copy. The output files are named after the spec file. `tests/cases/heavy.tcl` (5 pF, slew 5 V/us, GBW 10 MHz) and `tests/cases/light.tcl` (1 pF, GBW 40 MHz) are two such specs with their limits files, and tests/specs.test plans both and holds their rows on the schematic.
 
 ## Building and signing off fdota
 
@@ -122,6 +133,8 @@ Write the netlists from the schematics with
     make netlist
 
 This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice`, `tb_diffloop.spice`, `tb_cmloop.spice` and `tb_step.spice`. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
+
+Every testbench of fdota (each `xschem/tb_*.sch` that places `fdota.sym`) takes its load and reference current from the plan. The load capacitors take `{cload}` and the reference source `dc {iref}`, and a code block named PLAN holds `.param cload=2p iref=10u`, which `nunsize emit` writes from the `testbench` lines of `build/plan/fdota.sizes`. A new testbench needs the same block, or emit fails and names it. You change the load and the reference current in the spec (`load`, `ibias`), never in a testbench.
 
 Draw the layout with
 
@@ -133,7 +146,7 @@ Sign off the block with
 
     make signoff
 
-This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, which checks DRC, LVS and extraction, then runs the testbenches below at every corner on the extracted netlist, and plants each fault of the sign-off file in a copy of the project to see that its row catches it. A whole run takes minutes, so you may want to start it in the background. The report is written to `build/signoff/fdota/report.json`.
+This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, which checks DRC, LVS and extraction, then runs the testbenches below at every corner on the extracted netlist, and plants each fault of the sign-off file in a copy of the project to see that its row catches it. A whole run takes minutes, so you may want to start it in the background. The report is written to `build/signoff/fdota/report.json`. The output of the run is kept in `build/signoff-run/output.txt`, and its verdict line in `build/signoff-run/verdict`.
 
 | Testbench | Circuit | Figures (row) |
 |---|---|---|
@@ -142,11 +155,11 @@ This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, w
 | cmloop | input common mode held at vcm by ideal sources that feed back only the differential part, CMFB loop broken by Tian's probe between `cmsense` and `cmin` | `gain_db`, `ugf_mhz`, `pm_deg` (cmfb_pm) |
 | step | gain -1 with 30 kohm resistors, drives centred on vcm, a 2 V differential step up and then down | `slew_vus` (slew), `slew_rise_vus`, `slew_fall_vus`, `settle_rise_ns`, `settle_fall_ns` |
 
-Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow).
+Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow). tb_cmloop runs its transient operating point over 8 us in 100 ns steps: over 4 us it ran for minutes without finishing at some corners of the re-planned extracted block.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| cc_halved | `tests/faults/cc_halved.patch`, CCA and CCB at 30 x 15 um | pm (the slew row cannot catch it, because a smaller Cc slews faster) |
+| cc_halved | `tests/faults/cc_halved.patch`, CCA and CCB at 28.5 x 14.25 um in place of 28.5 x 28.5 um | pm (the slew row cannot catch it, because a smaller Cc slews faster) |
 | m2_width_third | `tests/faults/m2_width_third.patch`, M11A and M11B at a third of their width | pm |
 
 Each fault's build remakes the netlist and the layout (`make netlist layout`), so the row is measured on the faulted block's own extraction.
