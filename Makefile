@@ -151,7 +151,7 @@ layout-check:
 RELATION := build/relation
 relation-check: netlist
 	@start=$$(date +%s); status=0; mkdir -p $(RELATION); \
-	corners=$$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/fdota.limits.toml | paste -sd, -); \
+	corners=$$(python3 -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("signoff/fdota.limits.toml", "rb"))["corner"]))'); \
 	signoff sim signoff/fdota.toml step --schematic -j $$(nproc) --out $(RELATION)/schematic --corner "$$corners" \
 		> $(RELATION).log 2>&1 || { tail -5 $(RELATION).log; status=1; }; \
 	[ $$status -ne 0 ] || bin/nunsize plan $(SPEC) -sizes $(NETLIST) -schematic -expect $(RELATION)/schematic.expect \

@@ -457,6 +457,57 @@ test benches-5.13 {tb_diffloop refuses a loop phase just past -90 deg at its fir
     removeDirectory diffloop_start
 } -match glob -result {{{exit non-zero} {Error: the loop is not negative feedback at 1 Hz phase -90.* deg}} {just past} passed}
 
+# The block's own output common-mode error moves with the input common mode,
+# so these cases take it from a run at a 300 mV shift and plant shifts that
+# put the error 10 mV past and 10 mV inside the bench's 300 mV bound
+
+# Return the output common-mode error in mV that a run prints, passing or refused
+proc cm_error_of {run} {
+    lassign $run status output
+    if {[regexp {output common mode (\S+) mV from vcm} $output -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    if {[regexp -line {^cm_error_mv\s+=\s+(\S+)\s*$} $output -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    error "no output common-mode error in the run"
+}
+
+proc cm_bound_cases {folder bench case figures} {
+    set results {}
+    foreach sign {1 -1} {
+        set shift [expr {0.3 * $sign}]
+        progress "[file tail $bench] with cm_shift = $shift to read the block's own error there"
+        set own [expr {[cm_error_of [set_case_run $folder $bench $case cm_shift $shift]] + 1000 * $shift}]
+        set past [format %.4f [expr {($sign * 310 + $own) / 1000.0}]]
+        set inside [format %.4f [expr {($sign * 290 + $own) / 1000.0}]]
+        progress "own error [format %.2f $own] mV: shifts $past V past and $inside V inside"
+        set refused [failing_case $folder $bench $case cm_shift $past]
+        set beyond ""
+        regexp {output common mode (\S+) mV} [lindex $refused 2] -> beyond
+        passing_case $folder $bench $case cm_shift $inside $figures
+        lappend results [list $sign [lindex $refused 1] \
+            [expr {[string is double -strict $beyond] && abs($beyond) > 300 ? "past 300 mV" : "not past: $beyond"}] passed]
+    }
+    return $results
+}
+
+test benches-5.14 {tb_dc refuses an output common mode 10 mV past 300 mV from vcm and passes one 10 mV inside, on either side, past the block's own error} -setup {
+    set folder [run_folder dc_cm_bound]
+} -body {
+    cm_bound_cases $folder [file join $benches tb_dc.spice] dc_cm_shift.patch {idd_ua cm_error_mv}
+} -cleanup {
+    removeDirectory dc_cm_bound
+} -result {{1 {exit non-zero} {past 300 mV} passed} {-1 {exit non-zero} {past 300 mV} passed}}
+
+test benches-5.15 {tb_diffloop refuses an output common mode 10 mV past 300 mV from vcm and passes one 10 mV inside, on either side, past the block's own error} -setup {
+    set folder [run_folder diffloop_cm_bound]
+} -body {
+    cm_bound_cases $folder [file join $benches tb_diffloop.spice] diffloop_cm_shift.patch {gain_db gbw_mhz pm_deg}
+} -cleanup {
+    removeDirectory diffloop_cm_bound
+} -result {{1 {exit non-zero} {past 300 mV} passed} {-1 {exit non-zero} {past 300 mV} passed}}
+
 cleanupTests
 if {$::tcltest::testSingleFile} {
     file delete -force [configure -tmpdir]

@@ -280,8 +280,8 @@ proc read_spec {spec} {
 proc printed_rows {output} {
     set rows [dict create]
     foreach line [split $output \n] {
-        if {[regexp {^([a-z_]+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(-?[0-9.]+)%$} $line -> row \
-                typical worst corner aim limit margin]} {
+        if {[regexp {^([a-z_]+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(-?[0-9.]+)%$} $line -> row \
+                unit typical worst corner aim limit margin]} {
             dict set rows $row [list $worst $corner]
         }
     }
@@ -357,7 +357,7 @@ proc plan_spec {spec} {
         sink M11A [dict get $devices M11A], M9A [dict get $devices M9A]\
         at gm/ID [expect_value $figures $typical gm_id9] at typical"
     foreach line [split $output \n] {
-        if {[regexp {^row +typical|^[a-z_]+ +\S+ +\S+ +\S+ +\S+ +\S+ +-?[0-9.]+%$|^plan: gives way} $line]} {
+        if {[regexp {^row +unit +typical|^[a-z_]+ +\S+ +\S+ +\S+ +\S+ +\S+ +\S+ +-?[0-9.]+%$|^plan: gives way} $line]} {
             progress "$spec: $line"
         }
     }

@@ -2,7 +2,7 @@
 
 Every size of fdota is chosen by `nunsize plan` from the spec file `spec/fdota.tcl`, the limits file and the device tables of `nunsize char`, and written into `xschem/fdota.sch` by `nunsize emit`. This note describes how the plan sizes the block, so that you can follow a size back to the relation and the choice that set it. The relations are those of the two-stage fully differential amplifier reference (Two-stage fully differential high-gain amplifier: a design reference, section 2.1), with the corrections of the design review (Design review of fdota, findings DR1, DR4, DR6, DR9, DR10, DR17 and DR18).
 
-Every figure in this note names the run that made it. The plan's figures come from `make plan` in the CI run of commit 2232c08 (the sizes and `build/plan/fdota.expect` that `make test` wrote there), and the sign-off figures from `signoff run` in the same CI run, on the rc-extracted netlist of the layout at all 85 corners.
+Every figure in this note names the run that made it. The plan's figures come from `make plan` on commit 1e57451 (the sizes and `build/plan/fdota.expect` that it wrote), and the sign-off figures from `make signoff` on the same commit (4 cores), on the rc-extracted netlist of the layout at all 85 corners. The schematic figures of the step testbench come from `make relation-check` after that run.
 
 ## Topology
 
@@ -29,7 +29,8 @@ Each device is looked up by its current density, `nunsize::table::at_current`, a
 |---|---|
 | input and output common mode | vdd/2 |
 | unit current of an nfet source | 10 uA over the two fingers of MB1 |
-| copy of MB1 | I(MB1) W/W(MB1) (1 + VDS/VA)/(1 + VGS(MB1)/VA), VA = (gm/gds)/(gm/ID) of MB1 |
+| copy of MB1 | the table's current density of the copy at the VGS of MB1 and the copy's own VDS, times its width |
+| Vth of each device | the table's, moved by the corner's shift of Vth for the width of one finger against the table's unit device |
 | PMOS reference MB3 | the current of MB2 |
 | tail node | vcm - VGS(M1), solved with the body effect of M1 |
 | VDS of the pair | I(MB6) R(RB2) |
@@ -39,7 +40,16 @@ Each device is looked up by its current density, `nunsize::table::at_current`, a
 
 ## Relations
 
-**Slew rate (DR1).** With the pair fully steered each Cc carries half the tail, so each output slews at Itail/(2 (Cc + Cgd2)). The tail fingers are the fewest that give the slew aim (10 V/us with the 15 % margin of the spec) plus the extraction loss of the spec (1.6 V/us) at the high-capacitance corners.
+**Slew rate (DR1, DR21).** With the pair fully steered each Cc carries half the pair's own current, so each output slews at Ipair/(2 (Cc + Cgd2)) at most. The pair's own current is the tail less the branch of MB6, MB7 and RB2. The plan predicts both edges of the gain -1 step of tb_step (30 kohm resistors, a 2 V differential step, from the spec's `step`) and takes the slower one, which is the rising edge at every corner of fdota. The relation holds these parts.
+
+| Part | What it does to the edges |
+|---|---|
+| Tail capacitance | The on gate jumps by a quarter of the drive and the tail follows it less the growth of the pair's VGS. The cascode bias of M3 is built on the tail (MB6 into MB7 and RB2), so vbnc, rb2 and the on side's cascode node ride with it. Their capacitance to still nodes, from the tables and the wiring of the spec, is charged through the on side at the step and given back while the tail falls with the on gate at half the falling output's rate, which slows the rising edge. |
+| Common-mode kick | The charge of the riding nodes, the off cascode node (which rises until M3B is off and stays there) and the step of both first-stage outputs to the VSG of M9 at the slewing currents lift the output common mode at the step, with the time constant of the input network. |
+| CMFB | The CMFB takes the kick back through both loads, which slows the rising output and speeds the falling one. Its transconductance is gm(ME1A) times the M8 to ME2A ratio over 2, and it lags by the pole of vcmfb (the gates of M8A, M8B and ME2A over gm(ME2A)). |
+| Second stage | Each output pulls its first-stage output along through the output conductance, the sense resistor and the feedback network, so each edge is slowed by 1/(1 + gout/gm9), gm9 at that edge's current. A falling output goes no faster than the sink discharges it with M9 off. |
+
+The common-mode loop is a linear system of the output common mode and the loads' extra current, which the plan steps exactly in 1 ns steps (`exact_step`) and reads the 20 and 80 % crossings of each output from. Its parts are held against hand solutions by plan-14.1 to plan-14.7.
 
 **GBW and phase margin (DR4, DR9).** The loop gain of the half circuit is computed from its nodal equations at each frequency: gm1 into the first-stage output (R1, C1), Rz in series with Cc and Cgd of M9 across the second stage, gm2 into the output (R2, C2), and the pole of the cascode node below M3. C1 holds the gate of M9, the drains of M3 and M5 and the first-stage wiring of the spec. C2 holds the load, the drains of M9 and M11, the sense capacitor, the output wiring of the spec and the gate of M1, which the output drives in the feedback-factor-1 loop. Every capacitance comes from the tables. The 0 dB crossing and the phase there are found on the computed curve, not from gm1/(2 pi Cc). The unit test plan-8.1 holds this curve against an ngspice AC run of the same half circuit.
 
@@ -47,117 +57,122 @@ Each device is looked up by its current density, `nunsize::table::at_current`, a
 
 **Gain (DR6).** The first stage gives gm1 R1, with R1 the parallel of (gm3 + gmb3) ro3 ro1 and (gm5 + gmb5) ro5 (ro7 || ro8). The second stage gives gm2 R2, with R2 the parallel of ro9, ro11 and the sense resistor. The sense resistor is the shortest res_xhigh_po that is ten times ro9 || ro11 at every corner.
 
-**Supply current (DR10).** The supply current is the sum of every branch with the early voltage of each copy, at every corner. The tail and the sinks take the nfet unit finger at L = 1 um.
+**Supply current (DR10).** The supply current is the sum of every branch at every corner. Each nfet copy carries the table's current at the VGS of MB1 and its own VDS, and each pfet copy its ratio of MB2's current. The tail and the sinks take the nfet unit finger at L = 1 um.
 
 **Common-mode split (DR17).** M7 takes the fingers that leave M8 with the CMFB's share at typical: ME1A at half of ME0, which gives no static common-mode error. At every corner the plan holds the split that the currents give, and requires ME1A to stay 30 % of the CMFB range away from both ends: the start-up threshold, where ME1B would carry more than MX, and the whole of ME0. The static error that the split leaves is printed as 2 (I(ME1A) - I(ME0)/2)/gm(ME1).
 
 **Offset (DR18).** The offset sigma of the pair and its loads is sqrt(2 An^2/(W1 L1) + 2 (Ap gm7/gm1)^2/(W7 L7) + 2 (Ap gm8/gm1)^2/(W8 L8)), with the threshold mismatch constants of the kit (An = 8.2 mV um, Ap = 12 mV um). The pair takes the area that meets the offset aim (2 mV with the margin of the spec), as long as its gm/ID at typical stays within the spec's range.
 
-**Current densities.** The cascodes M3 and M5 take the gm/ID of the spec at typical. MB7 takes the density of M3, so that VDS of the pair equals the drop on RB2, and MB4 and MB3C take the density of M5, so that VSD of the loads equals the drop on RB1. M9 takes the gm/ID of the spec at the sink current. RB1 and RB2 give the drops of the spec at typical.
+**Current densities.** The cascodes M3 and M5 take the gm/ID of the spec at typical. MB7 takes the density of M3, so that VDS of the pair equals the drop on RB2, and MB4 and MB3C take the density of M5, so that VSD of the loads equals the drop on RB1. M9 takes a gm/ID of the spec's range at the sink current, which the search picks. RB1 and RB2 give the drops of the spec at typical.
 
-**Extraction.** The spec carries the wiring capacitance of the first-stage outputs (67.7 fF) and the outputs (158 fF) from the sign-off run of commit 58e746d, and takes off what the sign-off run of commit fab431c lost against the plan beyond that wiring at the worst corner of each row: 2.6 deg of phase margin, 1.5 MHz of GBW and 0.5 dB of gain. The slew rate loses the 1.2 to 1.6 V/us that the scratch step bench of the design review measured (finding DR19), taken at 1.6 V/us. Every predicted figure below is after these losses.
+**Extraction.** The spec carries the wiring capacitance of the first-stage outputs (72 fF), the outputs (190 fF), the tail with vbnc and rb2 (254 fF, to nets that stay still), each cascode node (16 fF) and vcmfb (113 fF) from the sign-off run of commit 069ea85, and takes off what that run lost against the plan beyond that wiring at the worst corner of each row: 0.46 MHz of GBW and 0.44 dB of gain (the phase margin lost nothing). The slew rate loses 0.17 V/us, what the sign-off run of commit 04d943c fell short of the relation with the wiring at fs_2v97_m40_rchigh. Every predicted figure below is after these losses.
 
 **Saturation.** VDS - VDSAT of M0, M1, M3, M5, M7, M9 and M11 is printed at every corner, and a plan with a device in triode fails.
 
 ## The search
 
-The plan tries every square Cc plate on a 0.5 um grid of the side within the spec's range, up to the 30 um that Magic's device generator draws. For each, the tail comes from the slew relation, and the sink grows until the phase margin and GBW aims are met. Candidates are judged on the typical corner and the three worst corners of each row, and the one chosen is then evaluated at all 85 corners. A corner that misses an aim there joins the screening set, and the search runs again. Of the candidates that meet every aim the plan takes the one with the least supply current. A plan that misses a limit fails and names the row, its best figure and its corner.
+The plan tries candidates over the second stage's gm/ID (the spec's range in steps of 1 /V) and every Cc option of the spec's range: a square plate on a 0.5 um grid of the side up to the 30 um that Magic's device generator draws, and two or more equal plates in parallel above one plate's value. For each, the tail starts where the slew relation's shortfall against Ipair/(2 Cc), taken from a first run, puts the slew aim, and grows in proportion while the slew row misses its aim. The sink grows by the fingers that the last step suggests while the phase margin misses its aim, until it stops rising. A falling edge that the sink limits raises the sink. A candidate whose relations fail (no current left for M7 in the common-mode split, for example) is rejected and the search goes on, a split failure with a larger tail. Candidates are judged on the typical corner and the two worst corners of each row and check, and the one chosen is then evaluated at all 85 corners. A corner that misses an aim there joins the screening set, and the search runs again.
+
+Of the candidates that meet every aim the plan takes the one with the least supply current. Without such a candidate it takes the largest least margin to the aims among those that meet every limit. Without that either it fails with a line that starts with `infeasible:`, from the candidate that misses the fewest limits by the least, and names its misses, the one that misses most first. The checks beside the rows are the CMFB range (30 % of the range at every corner is the aim, 0 the limit), the saturation margin of every device and Rz against 1/gm2.
 
 ## Sizes
 
-The plan of commit 2232c08 gives these sizes, with each device's current at the typical corner (tt, 3.3 V, 27 C) as the plan computes it. The currents of MCN, MCP, MSA and MSB are zero in normal operation.
+The plan of commit 1e57451 gives these sizes, with each device's current at the typical corner (tt, 3.3 V, 27 C) as the plan computes it. W is the total width of the nf fingers. The currents of MCN, MCP, MSA and MSB are zero in normal operation. The search tried 493 candidates and rejected none.
 
 | Device | W (um) | L (um) | nf | Current at typical (uA) |
 |---|---|---|---|---|
 | MB1 | 10 | 1 | 2 | 10.00 |
-| MB2 | 10 | 1 | 2 | 10.35 |
-| MB5 | 10 | 1 | 2 | 10.32 |
-| ME0 | 10 | 1 | 2 | 9.92 |
-| M0 | 60 | 1 | 12 | 59.41 |
-| M11A | 85 | 1 | 17 | 87.01 |
-| M11B | 85 | 1 | 17 | 87.01 |
-| MB7 | 6 | 1 | 2 | 5.17 |
-| M1A | 64 | 1 | 8 | 27.12 |
-| M1B | 64 | 1 | 8 | 27.12 |
-| M3A | 32 | 1 | 4 | 27.12 |
-| M3B | 32 | 1 | 4 | 27.12 |
-| ME1A | 20 | 1 | 2 | 4.85 |
-| ME1B | 20 | 1 | 2 | 5.07 |
-| MCN | 2 | 1 | 1 | 0.00 |
-| MB3 | 16 | 2 | 4 | 10.35 |
-| MB6 | 8 | 2 | 2 | 5.17 |
-| MX | 12 | 2 | 3 | 5.07 |
-| ME2A | 16 | 2 | 4 | 4.85 |
-| M7A | 28 | 2 | 7 | 18.11 |
-| M7B | 28 | 2 | 7 | 18.11 |
-| M8A | 32 | 2 | 8 | 9.01 |
-| M8B | 32 | 2 | 8 | 9.01 |
-| MB4 | 19 | 1 | 2 | 10.32 |
-| MB3C | 19 | 1 | 2 | 10.35 |
-| M5A | 54 | 1 | 4 | 27.12 |
-| M5B | 54 | 1 | 4 | 27.12 |
-| M9A | 32 | 0.5 | 4 | 87.01 |
-| M9B | 32 | 0.5 | 4 | 87.01 |
-| MCP | 2 | 1 | 1 | 0.00 |
-| MSA | 4 | 1 | 1 | 0.00 |
-| MSB | 4 | 1 | 1 | 0.00 |
+| MB2 | 10 | 1 | 2 | 10.25 |
+| MB5 | 10 | 1 | 2 | 10.25 |
+| ME0 | 10 | 1 | 2 | 9.89 |
+| M0 | 60 | 1 | 12 | 59.26 |
+| M11A, M11B | 85 | 1 | 17 | 86.67 |
+| MB7 | 6 | 1 | 2 | 5.12 |
+| M1A, M1B | 64 | 1 | 8 | 27.07 |
+| M3A, M3B | 30 | 1 | 4 | 27.07 |
+| ME1A | 20 | 1 | 2 | 4.91 |
+| ME1B | 20 | 1 | 2 | 4.97 |
+| MCN, MCP | 2 | 1 | 1 | 0.00 |
+| MB3 | 16 | 2 | 4 | 10.25 |
+| MB6 | 8 | 2 | 2 | 5.12 |
+| MX | 12 | 2 | 3 | 4.97 |
+| ME2A | 16 | 2 | 4 | 4.91 |
+| M7A, M7B | 28 | 2 | 7 | 17.94 |
+| M8A, M8B | 32 | 2 | 8 | 9.13 |
+| MB4, MB3C | 19 | 1 | 2 | 10.25 |
+| M5A, M5B | 54 | 1 | 4 | 27.07 |
+| M9A, M9B | 48 | 0.5 | 4 | 86.67 |
+| MSA, MSB | 4 | 1 | 1 | 0.00 |
 
-| Device | W (um) | L (um) | Value at typical |
-|---|---|---|---|
-| RB1 | | 39 | 39.77 kohm |
-| RB2 | | 59.5 | 60.16 kohm |
-| RZA | | 12.5 | 3.157 kohm |
-| RZB | | 12.5 | 3.157 kohm |
-| RSA | | 88.5 | 652.6 kohm |
-| RSB | | 88.5 | 652.6 kohm |
-| CCA | 30 | 30 | 1.818 pF |
-| CCB | 30 | 30 | 1.818 pF |
-| CSA | 7 | 7 | 0.1022 pF |
-| CSB | 7 | 7 | 0.1022 pF |
+| Device | Type | W (um) | L (um) | Value at typical |
+|---|---|---|---|---|
+| RB1 | res_high_po_0p35 | 0.35 | 39 | 39.77 kohm |
+| RB2 | res_high_po_0p35 | 0.35 | 59.5 | 60.16 kohm |
+| RZA, RZB | res_high_po_1p41 | 1.41 | 10.5 | 2.696 kohm |
+| RSA, RSB | res_xhigh_po_0p35 | 0.35 | 86.5 | 637.8 kohm |
+| CCA, CCB | cap_mim_m3_1, one plate | 28 | 28 | 1.585 pF |
+| CSA, CSB | cap_mim_m3_1, one plate | 7 | 7 | 0.1022 pF |
 
-Against the hand sizes of the first layout, the plan moves the second stage from 110 to 85 uA a side, the tail from 50 to 60 uA, Cc from 27 um to 30 um a side and the pair from 40 um x 0.5 um to 64 um x 1 um, and it sets MB4, MB3C and MB7 by current density. The signed-off supply current at its worst corner falls from 312.6 uA (the sign-off run of commit 58e746d) to 272.1 uA.
+Against the plan of commit 2232c08, the corrected relation keeps the tail (12 fingers) and the sink (17 fingers), takes Cc from 30 to 28 um a side, so that each output slews faster, and widens M9 from 32 to 48 um to keep the phase margin. The supply current is about the same.
+
+## The slew relation against the step testbench
+
+`make relation-check` holds the relation against tb_step at the worst corner of the step testbench, within 5 %, on the schematic as drawn (`nunsize plan -sizes -schematic`, no wiring and no loss) and on the extracted netlist of the sign-off run (the plan's own prediction). In the run after `make signoff` on commit 1e57451:
+
+| Netlist | Worst corner | Relation (rise, fall) | tb_step (rise, fall) | Slower edge apart |
+|---|---|---|---|---|
+| schematic | sf_2v97_m40_rchigh | 12.78 V/us, the slower edge | 12.20, 14.04 V/us | +4.74 % |
+| extracted | fs_2v97_m40_rchigh | 11.76, 14.11 V/us before the 0.17 V/us loss, 11.59 after | 11.37, 13.94 V/us | +1.86 % |
+
+At fs_2v97_m40_rchigh the relation's parts are: the pair's own current 52.79 uA, Cc + Cgd2 1.789 pF, so Ipair/(2 (Cc + Cgd2)) is 14.75 V/us; 506 fF ride with the tail (116 fF on the tail itself, 103 fF on vbnc and rb2, 33 fF on the cascode node, 254 fF of wiring), 88 fF on the off cascode node, a tail jump of 0.373 V; a CMFB transconductance of 113 uS lagging by 7.6 ns; and the second stage's factors 0.958 on the rising and 0.928 on the falling edge. The relation reads high by 5 to 8 % at the cold and typical corners of the schematic (40 of 85 corners lie more than 5 % away, all but one of them high), and on the extracted netlist it reads low by more than 5 % at 14 hot corners, which are not the worst. The step testbench, not the relation, signs the row off.
 
 ## A hand calculation at typical
 
-The pair carries 27.12 uA a side in 64 um at L = 1 um, so its current density is 0.4238 A/m. At the bias of the typical corner (VDS 0.31 V, VSB 0.6 V) the table gives that density at gm/ID = 16.64 /V:
+The pair carries 27.07 uA a side in 64 um at L = 1 um, so its current density is 0.4230 A/m. At the bias of the typical corner (VDS 0.31 V, VSB 0.6 V) the table gives that density at gm/ID = 16.66 /V:
 
     bin/nunsize lookup -device nfet_g5v0d10v5 -L 1 -corner tt -temp 27 -vds 0.31 -vsb 0.6 -gmid 16.65
 
-prints id_w = 0.4228 A/m, and gm/ID 16.6 gives 0.4285 A/m. So gm1 = 16.64 /V x 27.12 uA = 451.3 uS, against 451.4 uS in the plan's print, and gm1/(2 pi Cc) with Cc = 1.818 pF is 39.5 MHz. The plan's 0 dB crossing at typical is 37.58 MHz before the 1.5 MHz loss of the spec (0.95 of the formula, because p2 at 41.6 MHz and the zero of Rz shape the crossing), and 36.08 MHz after it. The sign-off run measured 35.78 MHz at tt_3v30_27.
-
+prints id_w = 0.4228 A/m. So gm1 = 16.66 /V x 27.07 uA = 451.0 uS, against 450.8 uS in the plan's figures, and gm1/(2 pi Cc) with Cc = 1.585 pF is 45.3 MHz. The plan's 0 dB crossing at typical is 40.77 MHz after the 0.46 MHz loss of the spec (0.91 of the formula, because p2 and the zero of Rz shape the crossing), and the sign-off run measured 41.99 MHz at tt_3v30_27.
 
 ## Predictions against sign-off
 
-The plan's figures and the sign-off figures of the CI run of commit 2232c08, at typical and at each row's worst corner. The last column gives the plan's figure at the corner where sign-off found the worst.
+The plan's figures and the sign-off figures of commit 1e57451, at typical and at each row's worst corner. The last column gives the plan's figure at the corner where sign-off found the worst.
 
 | Row | Limit | Plan, typical | Plan, worst | Signed off, typical | Signed off, worst | Plan at that corner |
 |---|---|---|---|---|---|---|
-| supply_current | at most 400 uA | 274 | 278.8 (sf_3v63_125_rchigh) | 268.5 | 272.1 (sf_3v63_125_rclow) | 278.8 |
-| dc_gain | at least 80 dB | 112.6 | 101.7 (ff_2v97_125_rclow) | 113.4 | 102.3 (fs_2v97_125_rclow) | 101.9 |
-| gbw | at least 20 MHz | 36.08 | 25.29 (ss_2v97_125_rchigh) | 35.78 | 25.46 (ss_2v97_125_rchigh) | 25.29 |
-| pm | at least 55 deg | 77.53 | 63.73 (ss_2v97_125_rclow) | 77.14 | 63.8 (ss_2v97_125_rclow) | 63.73 |
+| supply_current | at most 400 uA | 273.0 | 275.6 (sf_3v63_125_rchigh) | 272.3 | 275.3 (sf_3v63_125_rclow) | 275.6 |
+| dc_gain | at least 80 dB | 113.1 | 101.9 (ff_2v97_125_rclow) | 113.3 | 102.3 (fs_2v97_125_rclow) | 101.9 |
+| gbw | at least 20 MHz | 40.77 | 28.79 (ss_2v97_125_rchigh) | 41.99 | 29.40 (ss_2v97_125_rchigh) | 28.79 |
+| pm | at least 55 deg | 75.92 | 63.31 (ss_2v97_125_rclow) | 75.81 | 63.20 (ss_2v97_125_rclow) | 63.31 |
+| slew | at least 10 V/us | 13.02 | 11.59 (fs_2v97_125_rchigh) | 13.16 | 11.37 (fs_2v97_m40_rchigh) | 11.59 |
 
-Over all 85 corners the signed-off figure lies within these distances of the plan's: dc_gain from 1.2 dB below to 3.2 dB above, GBW from 4.2 % below to 1.4 % above, phase margin from 2.2 deg below to 0.5 deg above, and the supply current 4.5 to 6.9 uA below (the plan is pessimistic there). At the worst corner of each row the two are within 0.6 dB, 0.7 %, 0.1 deg and 6.7 uA. These agreements include the losses that the spec takes from the sign-off run of commit fab431c, whose sizes differ from these in the second stage, Rz and the sense resistors.
+The plan aimed at 15 % over every limit at the worst corner and predicted 15.9 % for slew. The sign-off run measured 13.7 %, because this block lost 0.39 V/us to extraction beyond the relation, where the block of commit 04d943c, whose loss the spec carries, lost 0.17 V/us. A plan with the larger loss (commit 749f256, a tail of 13 fingers and Cc of 28.5 um) left the transient operating point of tb_cmloop unfinished at some extracted corners, so the block stays at these sizes. cmfb_pm is 56.16 deg at worst (ss_3v63_125_rclow), which the plan does not predict. The static output common-mode error of the dc testbench (not a row) lies between -7.83 and +0.35 mV over the 85 corners of the extracted netlist.
 
-The plan predicts 11.52 V/us at fs_2v97_m40_rchigh after the 1.6 V/us loss. The step testbench measured 9.99 V/us there in the CI run of commit d722f85, the one corner of 85 below the 10 V/us limit (the row stays open in `signoff/pending`). The relation reads high, because about 5 uA of M0's current comes from the bias branch of MB6, MB7 and RB2 and never reaches the pair, and because the tail node's capacitance supplies part of M0's current while an output rises, so the rising edges are 13 to 18 % slower than the falling ones. On the schematic at tt the relation gives 16.23 V/us against 12.22 V/us measured on the rising edge and 14.11 V/us on the falling one (tests/step.test). The plan's slew relation has not been corrected yet.
+## Two more specifications
 
-The static output common-mode error (the cm_error_mv figure of the dc testbench, which is not a row) lies between -19.04 and -10.05 mV over the 85 corners of the same run, against -15.3 to -7.6 mV for the hand sizes in the design review. The plan predicts -2.4 mV at typical on the schematic, where the hand sizes gave +0.9 mV, because the nearest whole number of M7 fingers leaves M8 about 1 uA short of the CMFB's share. The rest of the error comes from the layout (finding DR19), whose repair is a separate issue. The cm_step and startup rows (20 mV) are not measured yet.
+`tests/cases/heavy.tcl` (5 pF load, slew at least 5 V/us, GBW at least 10 MHz) and `tests/cases/light.tcl` (1 pF load, GBW at least 40 MHz) are fdota's spec with another load, Cc range and limits file, and fdota's wiring and losses. tests/specs.test plans each, emits it into a scratch copy of the schematics, netlists it and runs dc, diffloop, cmloop and step on the schematic at typical and at the plan's worst corner of each row. In the run of that file on commit 1e57451, every row was met at every corner run.
 
+| | heavy | light |
+|---|---|---|
+| Cc | 27.5 um a side on 2 plates, 3.06 pF at typical | 24.5 um, 1 plate, 1.22 pF |
+| Tail, sink | 11 and 16 fingers | 14 and 19 fingers |
+| M9 | 34 um at gm/ID 8.9 | 42 um at gm/ID 9.0 |
+| supply_current | 260.3 uA planned at sf_3v63_125, 256.3 simulated | 306.2 uA planned at sf_3v63_125_rchigh, 301.2 simulated |
+| gbw | 12.96 MHz planned at ss_2v97_125_rchigh, 13.85 simulated | 47.11 MHz planned at ss_2v97_125_rchigh, 51.08 simulated |
+| pm | 63.33 deg planned at ss_2v97_125_rclow, 64.91 simulated | 64.15 deg planned at ss_2v97_125_rclow, 67.44 simulated |
+| slew | 5.93 V/us planned at fs_2v97_125_rchigh, 6.21 simulated | 17.23 V/us planned at fs_2v97_m40_rchigh, 19.40 simulated |
+
+At typical the plan's gm1, gm2, GBW, phase margin and slew lie within 10 % of ngspice for heavy (-1.5, -3.3, -5.6, -2.9 and -0.3 %). For light the slew reads 10.5 % low (19.25 against 21.50 V/us) and the rest lie within 10 % (-2.0, -3.5, -8.8 and -5.4 %), so specs-6.2 is a listed miss.
 
 ## Predictions for the hand sizes
 
-`nunsize plan spec/fdota.tcl -sizes tests/cases/plan_hand.spice` predicts the hand sizes of the first layout with the same spec, so with the same extraction losses. Their own sign-off (the run of commit 58e746d, 63.39 deg) lost less phase margin against the plan than the planned sizes did, so the hand column reads about 2 deg of phase margin low.
+`nunsize plan spec/fdota.tcl -sizes tests/cases/plan_hand.spice` predicts the hand sizes of the first layout with the same spec (the plan of commit 1e57451).
 
 | Row | Limit | Hand sizes, worst | Planned sizes, worst |
 |---|---|---|---|
-| supply_current | at most 400 uA | 321.2 uA (sf_3v63_125_rchigh) | 278.8 uA (sf_3v63_125_rchigh) |
-| dc_gain | at least 80 dB | 97.71 dB (ff_2v97_125_rclow) | 101.7 dB (ff_2v97_125_rclow) |
-| gbw | at least 20 MHz | 26.28 MHz (ss_2v97_125_rchigh) | 25.29 MHz (ss_2v97_125_rchigh) |
-| pm | at least 55 deg | 61.16 deg (ss_2v97_125_rclow) | 63.73 deg (ss_2v97_125_rclow) |
-| slew | at least 10 V/us | 11.60 V/us (fs_2v97_m40_rchigh) | 11.52 V/us (fs_2v97_m40_rchigh) |
-| dc_gain_stretch | at least 90 dB | 97.71 dB | 101.7 dB |
-| offset_sigma | at most 2 mV | 2.704 mV (typical) | 1.643 mV (typical) |
-| CMFB range margin | 30 % (the spec's choice) | 34.0 % | 31.9 % |
-| static common-mode error | not a row | +0.9 mV typical, -5.5 to +11.1 mV | -2.4 mV typical, -11.5 to +6.3 mV |
-
-The planned sizes lose 1 MHz of GBW (31.4 % to 26.5 % over the limit), 0.08 V/us of slew rate (16.0 % to 15.2 %), 2 points of the CMFB range margin, and 3.3 mV of static common-mode error at typical. They gain on every other row.
+| supply_current | at most 400 uA | 317.2 uA (ff_3v63_125_rchigh) | 275.6 uA (sf_3v63_125_rchigh) |
+| dc_gain | at least 80 dB | 97.79 dB (ff_2v97_125_rclow) | 101.9 dB (ff_2v97_125_rclow) |
+| gbw | at least 20 MHz | 27.13 MHz (ss_2v97_125_rchigh) | 28.79 MHz (ss_2v97_125_rchigh) |
+| pm | at least 55 deg | 63.27 deg (ss_2v97_125_rclow) | 63.31 deg (ss_2v97_125_rclow) |
+| slew | at least 10 V/us | 10.34 V/us (fs_2v97_125_rchigh) | 11.59 V/us (fs_2v97_125_rchigh) |
+| offset_sigma (stretch) | at most 2 mV | 2.704 mV (typical) | 1.643 mV (typical) |
