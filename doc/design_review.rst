@@ -3,7 +3,7 @@ Design review of fdota
 
 This table takes its findings from Design review of the plan, numbered DR1 to DR14 as there, DR15 to DR19 from its section Review of the first block as built, and DR20 to DR23 from its section Review of the re-sized block. That document states that the plan was changed for each finding and that no requirement was eased. What the review itself did is described there, not here.
 
-A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status after the repair of the slew relation: fdota planned by ``nunsize plan`` with the corrected relation and written by ``nunsize emit`` in commit 749f256. Unless a row names another run, its sign-off figures come from ``make signoff`` on commit 749f256 (4 cores), where drc, lvs, pex and faults passed and the testbenches dc, diffloop, cmloop and step ran at all 85 corners on the extracted netlist: SIGNOFF_FIGURES.
+A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status after the repair of the slew relation: fdota planned by ``nunsize plan`` with the corrected relation and written by ``nunsize emit`` in commit 1e57451. Unless a row names another run, its sign-off figures come from ``make signoff`` on commit 1e57451 (4 cores), where drc, lvs, pex and faults passed and the testbenches dc, diffloop, cmloop and step ran at all 85 corners on the extracted netlist: supply_current at most 275.3 uA, dc_gain at least 102.3 dB, gbw at least 29.40 MHz, pm at least 63.20 deg, cmfb_pm at least 56.16 deg and slew at least 11.37 V/us, all met.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
      - Breaks the slew row and the proof.
      - The single-ended rate is budgeted and predicted. The plan's relation starts from Ipair/(2 (Cc + Cgd2)) of each output and takes off what the gain -1 step of tb_step costs the slower edge (finding DR21).
      - slew row at 85 corners, ``nunsize proof``, plan relation
-     - covered (the step testbench measures both edges of both outputs at 85 corners, DR1_FIGURE. ``make relation-check`` holds the plan's single-ended prediction against it at the worst corner on the schematic and on the extracted netlist, and ``nunsize proof`` fails a factor of 2 at any corner. The proof of gm1 and gm2 at every corner is not built)
+     - covered (the step testbench measures both edges of both outputs at 85 corners, 11.37 V/us at worst at fs_2v97_m40_rchigh. ``make relation-check`` holds the plan's single-ended prediction against it at the worst corner on the schematic and on the extracted netlist, and ``nunsize proof`` fails a factor of 2 at any corner. The proof of gm1 and gm2 at every corner is not built)
    * - DR2
      - In the feedback-factor-1 testbenches the block has a second stable state with the outputs at 0 V, the pair and the second stage off and the first-stage outputs at vdd. The CMFB can only lower the load current, so it cannot leave that state. The supply row still passes while gain, GBW, phase margin and cm_step fail.
      - Breaks binding rows.
@@ -47,7 +47,7 @@ Findings
      - Breaks a binding row.
      - fdota has the pins cmsense and cmin, which every testbench and every parent strap together. The cmloop bench places its probe between them.
      - cmfb_pm row, LVS ports
-     - covered (LVS checks both ports. tb_cmloop places Tian's probe between them and measures cmfb_pm at all 85 corners on the extracted netlist, DR5_FIGURE)
+     - covered (LVS checks both ports. tb_cmloop places Tian's probe between them and measures cmfb_pm at all 85 corners on the extracted netlist, 56.16 deg at worst at ss_3v63_125_rclow)
    * - DR6
      - With 90 to 120 uA in the second stage and an uncascoded first stage, gain and phase margin exclude each other. A second stage at L = 1 um makes C1 too large, and at L = 0.5 um the two stages give about 78 dB against 80 dB.
      - Breaks dc_gain or pm.
@@ -89,7 +89,7 @@ Findings
      - Breaks the flow if the fault expects the slew row.
      - None for the slew row, because it is out of reach by physics. cc_halved is one fault entry that must fail the pm row.
      - sign-off faults check (pm)
-     - covered (the fault cc_halved fails spec:pm, DR12_FIGURE. No fault entry expects the slew row)
+     - covered (the fault cc_halved fails spec:pm, 39.11 deg at ss_2v97_125_rclow with 66 of 85 corners under 55 deg. No fault entry expects the slew row)
    * - DR13
      - An input pair drawn ABBA over BAAB maps A onto A under a mirror about the vertical axis. The first-stage outputs then cannot be routed as mirror images, and the 2 % symmetry check could pass only by tuning wires.
      - Minor, own check.
@@ -144,13 +144,13 @@ Findings
      - Breaks the slew row.
      - The plan predicts both edges of the gain -1 step from the pair's own current, the capacitance of the tail and of the nodes that ride on it (vbnc, rb2 and the cascode nodes), the common-mode kick of the step and the CMFB that takes it back through a lag, the first-stage outputs and the second stage's finite gain, and takes the slower. fdota is re-planned with it.
      - slew row at 85 corners, ``make relation-check``, plan-14.x, proof-1.x
-     - covered (``make relation-check`` holds the relation within 5 % of tb_step at its worst corner on the schematic, DR21_SCHEMATIC, and on the extracted netlist, DR21_EXTRACTED. The slew row is met at all 85 corners and ``fdota:spec:slew`` is dropped from the open items)
+     - covered (``make relation-check`` holds the relation within 5 % of tb_step at its worst corner on the schematic, 12.78 against 12.20 V/us at sf_2v97_m40_rchigh (+4.74 %), and on the extracted netlist, 11.59 against 11.37 V/us at fs_2v97_m40_rchigh (+1.86 %). The slew row is met at all 85 corners and ``fdota:spec:slew`` is dropped from the open items)
    * - DR22
      - A second specification (a heavier load and a lower slew limit) stopped the plan on the common-mode split at the smallest tail, could not use more than one MIM plate, and fitted only with the second stage's gm/ID changed by hand.
      - The tool fits one block.
      - A relation that fails for a candidate rejects it and the search goes on over the second stage's gm/ID range of the spec, the Cc options on one or more equal plates, the tail and the sink. A spec that no candidate meets ends in a line that starts with ``infeasible:`` and names the row that misses most first. The layout generator draws several plates in parallel and refuses a side past 30 um.
      - plan tests with two specifications of the project's own, plan-15.x, layout_sizes-3.6 to 3.9
-     - covered (tests/specs.test plans the specifications heavy (5 pF) and light (1 pF), emits each into a scratch copy and holds its rows on the schematic at the plan's worst corners. plan-15.6 plans a spec whose smallest tails fail the split. DR22_SPECS)
+     - covered (tests/specs.test plans the specifications heavy (5 pF) and light (1 pF), emits each into a scratch copy and holds its rows on the schematic at the plan's worst corners. plan-15.6 plans a spec whose smallest tails fail the split. Light's slew at typical reads 10.5 % low against ngspice, the listed miss specs-6.2)
    * - DR23
      - ``nunsize emit`` wrote the load and the reference current into tb_dc and tb_diffloop only, so a plan for another load signed off cmfb_pm and slew at the wrong load, and a plain emit reverted a changed size without naming it.
      - Silently wrong figures.
