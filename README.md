@@ -184,7 +184,7 @@ Run the whole check with
 
     make test
 
-This sets up, builds the device tables, plans the block and holds the committed schematic against the plan (`make emit-check`), builds the netlists and the layout, runs the unit tests, the full `signoff run` and then `make layout-check`. It fails when any of these fail. The unit tests read the tables that `make char` has just built. `make` runs the same flow without the unit tests.
+This sets up, builds the device tables, plans the block and holds the committed schematic against the plan (`make emit-check`), builds the netlists and the layout, runs the unit tests, the full `signoff run`, `make layout-check` and `make relation-check`, and prints the sign-off verdict last. It fails when any of these fail. The unit tests read the tables that `make char` has just built. `make` runs the same flow without the unit tests and the relation check.
 
 The unit tests alone run with `tclsh tests/all.tcl`. It runs every `tests/*.test` file and prints `N passed, N failed` as its last line. The run fails on a failing test that `tests/misses` does not list, and also on a listed miss whose test now passes or no longer exists.
 
@@ -203,16 +203,16 @@ CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a
 | checks of `signoff run`, as it prints them | spec 344 s, faults 258 s, pex 6 s, drc 6 s, lvs 2 s |
 | `make layout-check` | 44 s |
 
-Every testbench runs at all 85 corners on the extracted netlist, so the CPU time of one run is a figure of the testbench. The table gives the CPU seconds of one run at tt_3v30_27, on the decks that the sign-off run of d722f85 wrote, with the sign-off run's ngspice settings, pinned to one core, median of five scratch runs. "Before" is the same testbench in the CI run of 418949a.
+Every testbench runs at all 85 corners on the extracted netlist, so the CPU time of one run is a figure of the testbench. The table gives the CPU seconds of one run at tt_3v30_27, on the decks that `make signoff` on commit 1e57451 wrote, with the sign-off run's ngspice settings, pinned to one core, median of five scratch runs. "Before" is the same testbench on the decks of the CI run of d722f85.
 
 | Testbench | Before | CPU s of one run |
 |---|---|---|
-| dc | 2.81 | 1.23 |
-| diffloop | 5.26 | 2.16 |
-| cmloop | not built | 2.18 |
-| step | not built | 1.77 |
+| dc | 1.23 | 1.04 |
+| diffloop | 2.16 | 2.07 |
+| cmloop | 2.18 | 2.32 |
+| step | 1.77 | 1.95 |
 
-dc and diffloop got cheaper because each analysis repeats ngspice's transient operating point, which now runs 3 us (dc) and 2 us (diffloop) in place of 20 us and 10 us, and because diffloop sweeps 20 points a decade in place of 50. Their figures moved by 0.26 % at most over the 85 corners (gbw at sf_2v97_m40_rclow), and supply_current not at all, against the CI run of 418949a. The extracted netlist itself was made smaller before (Layout of fdota).
+cmloop costs more because its transient operating point now runs 8 us in place of 4 us (see the testbenches above). `make relation-check` runs tb_step on the schematic at all 85 corners (about 1 s of CPU each) and two proofs.
 
 The whole table is projected from these figures as follows. The six testbenches not built are taken at the cost of the nearest built one: cmstep and startup at about 2 s like step, noise and rejection at 2.2 s like diffloop, swing at 2 s, and offset as 30 samples of dc at typical. The nine that run at every corner then cost about 17.7 s of CPU a corner, 1,510 s over 85 corners, and offset adds 37 s, so the spec check would take about 770 s on 2 cores. The two faults built took 258 s; the four faults of the statement of work would take about 500 s, because cmfb_inverted simulates cm_step and outputs_shorted needs only LVS. With the 300 s of the other steps, the whole CI run would take about 1,600 s, 27 minutes: inside the 45-minute budget and just over the 25-minute aim. The faults are the largest share (about a third), and among the testbenches cmloop and diffloop cost the most per run. The time of one deck varies by up to 60 % between runs on this machine.
 
@@ -220,4 +220,4 @@ The whole table is projected from these figures as follows. The six testbenches 
 
 ## Design review
 
-The design review of the plan of fdota lists fourteen findings, DR1 to DR14, and its review of the first block as built adds DR15 to DR19. Their fixes, the test or run that covers each and its status are kept in Design review of fdota (section Findings).
+The design review of the plan of fdota lists fourteen findings, DR1 to DR14, its review of the first block as built adds DR15 to DR19, and its review of the re-sized block adds DR20 to DR23. Their fixes, the test or run that covers each and its status are kept in Design review of fdota (section Findings).
