@@ -542,8 +542,9 @@ proc nunsize::plan::slew_inputs {state corner sizes here} {
     set sourceJunction [expr {[{*}$drain $m1 $W(M1A)] * [{*}$sourceRatio $nf(M1A)]}]
     set tailOwn [expr {2 * $sourceJunction + [dict get $m0 cdd_w] * $W(M0) + 2 * [{*}$overlap $m1 $W(M1A)]}]
 
-    # vbnc: MB7 and MB6 drains, the cascodes' gate overlaps to the first-stage
-    # outputs and their gate-bulk parts, and the off cascode's gate to its source
+    # vbnc and rb2: MB7's drain and source, MB6's drain, the on cascode's gate
+    # overlap to its first-stage output and its gate-bulk part, and the whole
+    # gate of the off cascode, whose source stays up
     set bias [expr {[dict get $mb7 cdd_w] * $W(MB7) + [{*}$drain $mb7 $W(MB7)] * [{*}$sourceRatio $nf(MB7)] \
         + [dict get $mb6 cdd_w] * $W(MB6) + [{*}$overlap $m3 $W(M3A)] + [{*}$bulk $m3 $W(M3A)] \
         + [dict get $m3 cgg_w] * $W(M3A)}]
@@ -588,7 +589,7 @@ proc nunsize::plan::slew_inputs {state corner sizes here} {
     set c2 [expr {$c2 - [dict get $m1 cgg_w] * $W(M1A)}]
     set iRise [expr {$i2 + ($c2 + $cc) * $naive + $feedback}]
     set iFall [expr {max($i2 - ($c2 + $cc) * $naive - $feedback, 0.25 * $i2)}]
-    set vsgRest [dict get [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$i2 / $W(M9A)}] $W(M9A)] vgs]
+    set vsgRest [dict get [op $state p $process $temp $L(M9A) [expr {$vdd - $vcm}] 0 [expr {$i2 / $W(M9A)}] $SW(M9A)] vgs]
     set factors {}
     set shifts {}
     foreach current [list $iRise $iFall] {
