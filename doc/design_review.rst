@@ -3,7 +3,7 @@ Design review of fdota
 
 This table takes its findings from Design review of the plan, numbered DR1 to DR14 as there, DR15 to DR19 from its section Review of the first block as built, and DR20 to DR23 from its section Review of the re-sized block. That document states that the plan was changed for each finding and that no requirement was eased. What the review itself did is described there, not here.
 
-A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status after the repair of the slew relation: fdota planned by ``nunsize plan`` with the corrected relation and written by ``nunsize emit`` in commit 1e57451. Unless a row names another run, its sign-off figures come from ``make signoff`` on commit 1e57451 (4 cores), where drc, lvs, pex and faults passed and the testbenches dc, diffloop, cmloop and step ran at all 85 corners on the extracted netlist: supply_current at most 275.3 uA, dc_gain at least 102.3 dB, gbw at least 29.40 MHz, pm at least 63.20 deg, cmfb_pm at least 56.16 deg and slew at least 11.37 V/us, all met.
+A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status after the repair of the slew relation: fdota planned by ``nunsize plan`` with the corrected relation and written by ``nunsize emit`` (the sizes of commit 1e57451, planned again unchanged in commit 498f8ba). Unless a row names another run, its sign-off figures come from ``signoff run`` in the CI run of commit 498f8ba (``.ci/run`` on a clean clone with an empty home folder, pinned to 2 cores), where drc, lvs, pex and faults passed and the testbenches dc, diffloop, cmloop and step ran at all 85 corners on the extracted netlist: supply_current at most 275.3 uA, dc_gain at least 102.3 dB, gbw at least 29.40 MHz, pm at least 63.20 deg, cmfb_pm at least 56.16 deg and slew at least 11.37 V/us, all met.
 
 Findings
 --------
@@ -65,7 +65,7 @@ Findings
      - Breaks the CI budget.
      - The full datasheet runs in ``make datasheet`` with the corner files that nunsize builds. CI runs ``nunsize verify`` at the typical corner only, and the README records the measured CI time.
      - measured CI time
-     - open (the README records DR8_TIME, measured without the CACE datasheet and ``nunsize verify``, which are not built)
+     - open (the README records 1031 s for the whole CI run of commit 498f8ba on 2 cores, of which ``signoff run`` took 493 s, measured without the CACE datasheet and ``nunsize verify``, which are not built)
    * - DR9
      - GBW was sized by gm1/(2 pi Cc) but is measured at the 0 dB crossing, which lies near 0.88 of it when p2 is 1.6 GBW. A block sized to the formula reads about 17.6 MHz at ss_2v97_125_rchigh.
      - Erodes margin, and breaks the gbw row if sized to the formula.
@@ -144,7 +144,7 @@ Findings
      - Breaks the slew row.
      - The plan predicts both edges of the gain -1 step from the pair's own current, the capacitance of the tail and of the nodes that ride on it (vbnc, rb2 and the cascode nodes), the common-mode kick of the step and the CMFB that takes it back through a lag, the first-stage outputs and the second stage's finite gain, and takes the slower. fdota is re-planned with it.
      - slew row at 85 corners, ``make relation-check``, plan-14.x, proof-1.x
-     - covered (``make relation-check`` holds the relation within 5 % of tb_step at its worst corner on the schematic, 12.78 against 12.20 V/us at sf_2v97_m40_rchigh (+4.74 %), and on the extracted netlist, 11.59 against 11.37 V/us at fs_2v97_m40_rchigh (+1.86 %). The slew row is met at all 85 corners and ``fdota:spec:slew`` is dropped from the open items)
+     - covered (``make relation-check`` holds the relation within 5 % of tb_step at its worst corner on the schematic, 12.78 against 12.20 V/us at sf_2v97_m40_rchigh (+4.74 %), and on the extracted netlist, 11.61 against 11.37 V/us at fs_2v97_m40_rchigh (+2.06 %). The slew row is met at all 85 corners and ``fdota:spec:slew`` is dropped from the open items)
    * - DR22
      - A second specification (a heavier load and a lower slew limit) stopped the plan on the common-mode split at the smallest tail, could not use more than one MIM plate, and fitted only with the second stage's gm/ID changed by hand.
      - The tool fits one block.

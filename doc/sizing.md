@@ -2,7 +2,7 @@
 
 Every size of fdota is chosen by `nunsize plan` from the spec file `spec/fdota.tcl`, the limits file and the device tables of `nunsize char`, and written into `xschem/fdota.sch` by `nunsize emit`. This note describes how the plan sizes the block, so that you can follow a size back to the relation and the choice that set it. The relations are those of the two-stage fully differential amplifier reference (Two-stage fully differential high-gain amplifier: a design reference, section 2.1), with the corrections of the design review (Design review of fdota, findings DR1, DR4, DR6, DR9, DR10, DR17 and DR18).
 
-Every figure in this note names the run that made it. The plan's figures come from `make plan` on commit 1e57451 (the sizes and `build/plan/fdota.expect` that it wrote), and the sign-off figures from `make signoff` on the same commit (4 cores), on the rc-extracted netlist of the layout at all 85 corners. The schematic figures of the step testbench come from `make relation-check` after that run.
+Every figure in this note names the run that made it. The plan's figures come from `make plan` in the CI run of commit 498f8ba (the sizes and `build/plan/fdota.expect` that it wrote), the sign-off figures from `signoff run` in the same CI run, on the rc-extracted netlist of the layout at all 85 corners, and the schematic figures of the step testbench from `make relation-check` in the same run.
 
 ## Topology
 
@@ -77,7 +77,7 @@ Of the candidates that meet every aim the plan takes the one with the least supp
 
 ## Sizes
 
-The plan of commit 1e57451 gives these sizes, with each device's current at the typical corner (tt, 3.3 V, 27 C) as the plan computes it. W is the total width of the nf fingers. The currents of MCN, MCP, MSA and MSB are zero in normal operation. The search tried 493 candidates and rejected none.
+The plan of commit 498f8ba gives these sizes, with each device's current at the typical corner (tt, 3.3 V, 27 C) as the plan computes it. W is the total width of the nf fingers. The currents of MCN, MCP, MSA and MSB are zero in normal operation. The search tried 492 candidates and rejected none.
 
 | Device | W (um) | L (um) | nf | Current at typical (uA) |
 |---|---|---|---|---|
@@ -117,12 +117,12 @@ Against the plan of commit 2232c08, the corrected relation keeps the tail (12 fi
 
 ## The slew relation against the step testbench
 
-`make relation-check` holds the relation against tb_step at the worst corner of the step testbench, within 5 %, on the schematic as drawn (`nunsize plan -sizes -schematic`, no wiring and no loss) and on the extracted netlist of the sign-off run (the plan's own prediction). In the run after `make signoff` on commit 1e57451:
+`make relation-check` holds the relation against tb_step at the worst corner of the step testbench, within 5 %, on the schematic as drawn (`nunsize plan -sizes -schematic`, no wiring and no loss) and on the extracted netlist of the sign-off run (the plan's own prediction). In the CI run of commit 498f8ba:
 
 | Netlist | Worst corner | Relation (rise, fall) | tb_step (rise, fall) | Slower edge apart |
 |---|---|---|---|---|
 | schematic | sf_2v97_m40_rchigh | 12.78 V/us, the slower edge | 12.20, 14.04 V/us | +4.74 % |
-| extracted | fs_2v97_m40_rchigh | 11.76, 14.11 V/us before the 0.17 V/us loss, 11.59 after | 11.37, 13.94 V/us | +1.86 % |
+| extracted | fs_2v97_m40_rchigh | 11.78, 14.09 V/us before the 0.17 V/us loss, 11.61 after | 11.37, 13.94 V/us | +2.06 % |
 
 At fs_2v97_m40_rchigh the relation's parts are: the pair's own current 52.79 uA, Cc + Cgd2 1.789 pF, so Ipair/(2 (Cc + Cgd2)) is 14.75 V/us; 506 fF ride with the tail (116 fF on the tail itself, 103 fF on vbnc and rb2, 33 fF on the cascode node, 254 fF of wiring), 88 fF on the off cascode node, a tail jump of 0.373 V; a CMFB transconductance of 113 uS lagging by 7.6 ns; and the second stage's factors 0.958 on the rising and 0.928 on the falling edge. The relation reads high by 5 to 8 % at the cold and typical corners of the schematic (40 of 85 corners lie more than 5 % away, all but one of them high), and on the extracted netlist it reads low by more than 5 % at 14 hot corners, which are not the worst. The step testbench, not the relation, signs the row off.
 
@@ -136,7 +136,7 @@ prints id_w = 0.4228 A/m. So gm1 = 16.66 /V x 27.07 uA = 451.0 uS, against 450.8
 
 ## Predictions against sign-off
 
-The plan's figures and the sign-off figures of commit 1e57451, at typical and at each row's worst corner. The last column gives the plan's figure at the corner where sign-off found the worst.
+The plan's figures and the sign-off figures of the CI run of commit 498f8ba, at typical and at each row's worst corner. The last column gives the plan's figure at the corner where sign-off found the worst.
 
 | Row | Limit | Plan, typical | Plan, worst | Signed off, typical | Signed off, worst | Plan at that corner |
 |---|---|---|---|---|---|---|
@@ -144,13 +144,13 @@ The plan's figures and the sign-off figures of commit 1e57451, at typical and at
 | dc_gain | at least 80 dB | 113.1 | 101.9 (ff_2v97_125_rclow) | 113.3 | 102.3 (fs_2v97_125_rclow) | 101.9 |
 | gbw | at least 20 MHz | 40.77 | 28.79 (ss_2v97_125_rchigh) | 41.99 | 29.40 (ss_2v97_125_rchigh) | 28.79 |
 | pm | at least 55 deg | 75.92 | 63.31 (ss_2v97_125_rclow) | 75.81 | 63.20 (ss_2v97_125_rclow) | 63.31 |
-| slew | at least 10 V/us | 13.02 | 11.59 (fs_2v97_125_rchigh) | 13.16 | 11.37 (fs_2v97_m40_rchigh) | 11.59 |
+| slew | at least 10 V/us | 13.02 | 11.61 (fs_2v97_125_rchigh) | 13.16 | 11.37 (fs_2v97_m40_rchigh) | 11.61 |
 
-The plan aimed at 15 % over every limit at the worst corner and predicted 15.9 % for slew. The sign-off run measured 13.7 %, because this block lost 0.39 V/us to extraction beyond the relation, where the block of commit 04d943c, whose loss the spec carries, lost 0.17 V/us. A plan with the larger loss (commit 749f256, a tail of 13 fingers and Cc of 28.5 um) left the transient operating point of tb_cmloop unfinished at some extracted corners, so the block stays at these sizes. cmfb_pm is 56.16 deg at worst (ss_3v63_125_rclow), which the plan does not predict. The static output common-mode error of the dc testbench (not a row) lies between -7.83 and +0.35 mV over the 85 corners of the extracted netlist.
+The plan aimed at 15 % over every limit at the worst corner and predicted 16.1 % for slew. The sign-off run measured 13.7 %, because this block lost 0.39 V/us to extraction beyond the relation, where the block of commit 04d943c, whose loss the spec carries, lost 0.17 V/us. A plan with the larger loss (commit 749f256, a tail of 13 fingers and Cc of 28.5 um) left the transient operating point of tb_cmloop unfinished at some extracted corners, so the block stays at these sizes. cmfb_pm is 56.16 deg at worst (ss_3v63_125_rclow), which the plan does not predict. The static output common-mode error of the dc testbench (not a row) lies between -7.83 and +0.35 mV over the 85 corners of the extracted netlist.
 
 ## Two more specifications
 
-`tests/cases/heavy.tcl` (5 pF load, slew at least 5 V/us, GBW at least 10 MHz) and `tests/cases/light.tcl` (1 pF load, GBW at least 40 MHz) are fdota's spec with another load, Cc range and limits file, and fdota's wiring and losses. tests/specs.test plans each, emits it into a scratch copy of the schematics, netlists it and runs dc, diffloop, cmloop and step on the schematic at typical and at the plan's worst corner of each row. In the run of that file on commit 1e57451, every row was met at every corner run.
+`tests/cases/heavy.tcl` (5 pF load, slew at least 5 V/us, GBW at least 10 MHz) and `tests/cases/light.tcl` (1 pF load, GBW at least 40 MHz) are fdota's spec with another load, Cc range and limits file, and fdota's wiring and losses. tests/specs.test plans each, emits it into a scratch copy of the schematics, netlists it and runs dc, diffloop, cmloop and step on the schematic at typical and at the plan's worst corner of each row. In the CI run of commit 498f8ba every row was met at every corner run.
 
 | | heavy | light |
 |---|---|---|
@@ -160,13 +160,13 @@ The plan aimed at 15 % over every limit at the worst corner and predicted 15.9 %
 | supply_current | 260.3 uA planned at sf_3v63_125, 256.3 simulated | 306.2 uA planned at sf_3v63_125_rchigh, 301.2 simulated |
 | gbw | 12.96 MHz planned at ss_2v97_125_rchigh, 13.85 simulated | 47.11 MHz planned at ss_2v97_125_rchigh, 51.08 simulated |
 | pm | 63.33 deg planned at ss_2v97_125_rclow, 64.91 simulated | 64.15 deg planned at ss_2v97_125_rclow, 67.44 simulated |
-| slew | 5.93 V/us planned at fs_2v97_125_rchigh, 6.21 simulated | 17.23 V/us planned at fs_2v97_m40_rchigh, 19.40 simulated |
+| slew | 5.94 V/us planned at fs_2v97_125_rchigh, 6.21 simulated | 17.25 V/us planned at fs_2v97_m40_rchigh, 19.40 simulated |
 
 At typical the plan's gm1, gm2, GBW, phase margin and slew lie within 10 % of ngspice for heavy (-1.5, -3.3, -5.6, -2.9 and -0.3 %). For light the slew reads 10.5 % low (19.25 against 21.50 V/us) and the rest lie within 10 % (-2.0, -3.5, -8.8 and -5.4 %), so specs-6.2 is a listed miss.
 
 ## Predictions for the hand sizes
 
-`nunsize plan spec/fdota.tcl -sizes tests/cases/plan_hand.spice` predicts the hand sizes of the first layout with the same spec (the plan of commit 1e57451).
+`nunsize plan spec/fdota.tcl -sizes tests/cases/plan_hand.spice` predicts the hand sizes of the first layout with the same spec (a scratch run on commit 498f8ba).
 
 | Row | Limit | Hand sizes, worst | Planned sizes, worst |
 |---|---|---|---|
@@ -174,5 +174,5 @@ At typical the plan's gm1, gm2, GBW, phase margin and slew lie within 10 % of ng
 | dc_gain | at least 80 dB | 97.79 dB (ff_2v97_125_rclow) | 101.9 dB (ff_2v97_125_rclow) |
 | gbw | at least 20 MHz | 27.13 MHz (ss_2v97_125_rchigh) | 28.79 MHz (ss_2v97_125_rchigh) |
 | pm | at least 55 deg | 63.27 deg (ss_2v97_125_rclow) | 63.31 deg (ss_2v97_125_rclow) |
-| slew | at least 10 V/us | 10.34 V/us (fs_2v97_125_rchigh) | 11.59 V/us (fs_2v97_125_rchigh) |
+| slew | at least 10 V/us | 10.36 V/us (fs_2v97_125_rchigh) | 11.61 V/us (fs_2v97_125_rchigh) |
 | offset_sigma (stretch) | at most 2 mV | 2.704 mV (typical) | 1.643 mV (typical) |
