@@ -606,7 +606,7 @@ proc nunsize::plan::slew_inputs {state corner sizes here} {
 
     return [dict create ipair $iPair cc $cc ca $ca cb $cb dvt $dvt dvb $dvb g $g rz $rz pole $pole kick $kick \
         rising $rising falling $falling shift_rise $shiftRise shift_fall $shiftFall sink_limit $sinkLimit \
-        swing [expr {[dict get $step drive] / 2.0}] tail_own $tailOwn bias $bias node $node]
+        swing [expr {[dict get $step drive] / 2.0}]]
 }
 
 # Return the 20 to 80 % rates in V/s of the rising and the falling output of
@@ -930,10 +930,7 @@ proc nunsize::plan::setup {specPath tables} {
             set path [file join $tables [table_device $polarity] $process.tsv]
             if {![file isfile $path]} {
                 set command [nunsize::table::maker [table_device $polarity] $process {0.5 1 2} \
-                    [lmap temp $temps {format %g $temp}]]
-                if {[file normalize $tables] ne [file normalize build/char]} {
-                    append command " -tables $tables"
-                }
+                    [lmap temp $temps {format %g $temp}] $tables]
                 lappend missing "$path (make it with: $command)"
             }
         }

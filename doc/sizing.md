@@ -124,7 +124,7 @@ Against the plan of commit 2232c08, the corrected relation keeps the tail (12 fi
 | schematic | sf_2v97_m40_rchigh | 12.78 V/us, the slower edge | 12.20, 14.04 V/us | +4.74 % |
 | extracted | fs_2v97_m40_rchigh | 11.78, 14.09 V/us before the 0.17 V/us loss, 11.61 after | 11.37, 13.94 V/us | +2.06 % |
 
-At fs_2v97_m40_rchigh the relation's parts are: the pair's own current 52.79 uA, Cc + Cgd2 1.789 pF, so Ipair/(2 (Cc + Cgd2)) is 14.75 V/us; 506 fF ride with the tail (116 fF on the tail itself, 103 fF on vbnc and rb2, 33 fF on the cascode node, 254 fF of wiring), 88 fF on the off cascode node, a tail jump of 0.373 V; a CMFB transconductance of 113 uS lagging by 7.6 ns; and the second stage's factors 0.958 on the rising and 0.928 on the falling edge. The relation reads high by 5 to 8 % at the cold and typical corners of the schematic (40 of 85 corners lie more than 5 % away, all but one of them high), and on the extracted netlist it reads low by more than 5 % at 14 hot corners, which are not the worst. The step testbench, not the relation, signs the row off.
+A scratch evaluation of the plan of commit 498f8ba at fs_2v97_m40_rchigh, printing the inputs of its slew relation, gives these parts: the pair's own current 52.79 uA, Cc + Cgd2 1.789 pF, so Ipair/(2 (Cc + Cgd2)) is 14.75 V/us; 506 fF ride with the tail (116 fF on the tail itself, 103 fF on vbnc and rb2, 33 fF on the cascode node, 254 fF of wiring), 88 fF on the off cascode node, a tail jump of 0.373 V; a CMFB transconductance of 113 uS lagging by 7.6 ns; and the second stage's factors 0.958 on the rising and 0.928 on the falling edge. The relation reads high by 5 to 8 % at the cold and typical corners of the schematic (40 of 85 corners lie more than 5 % away, all but one of them high), and on the extracted netlist it reads low by more than 5 % at 14 hot corners, which are not the worst. The step testbench, not the relation, signs the row off.
 
 ## A hand calculation at typical
 
