@@ -155,7 +155,7 @@ This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, w
 | cmloop | input common mode held at vcm by ideal sources that feed back only the differential part, CMFB loop broken by Tian's probe between `cmsense` and `cmin` | `gain_db`, `ugf_mhz`, `pm_deg` (cmfb_pm) |
 | step | gain -1 with 30 kohm resistors, drives centred on vcm, a 2 V differential step up and then down | `slew_vus` (slew), `slew_rise_vus`, `slew_fall_vus`, `settle_rise_ns`, `settle_fall_ns` |
 
-Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow). tb_cmloop runs its transient operating point over 8 us in 100 ns steps: over 4 us it ran for minutes without finishing at some corners of the re-planned extracted block.
+Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow). tb_cmloop runs its transient operating point over 8 us in 100 ns steps: over 4 us it ran for minutes without finishing at some extracted corners of the blocks of commits afd8324 and 6c611f4 in scratch sign-off runs, and over 8 us it did the same for the block of commit 749f256, whose sizes were therefore not kept.
 
 | Fault | Patch | Must fail |
 |---|---|---|
