@@ -56,6 +56,19 @@ proc copy_into {folder path {case ""}} {
     return $copy
 }
 
+# Set the case's lines ".param NAME=0" to the given values
+proc set_params {deck values} {
+    set lines [split [read_text $deck] \n]
+    dict for {name value} $values {
+        set hits [lsearch -all -exact $lines ".param $name=0"]
+        if {[llength $hits] != 1} {
+            error "[file tail $deck]: [llength $hits] lines set $name, not one"
+        }
+        lset lines [lindex $hits 0] ".param $name=$value"
+    }
+    write_text $deck [join $lines \n]
+}
+
 # Return the sorted device cards of fdota, continuation lines joined
 proc block_cards {path} {
     set text [string map [list "\n+" " "] [read_text $path]]

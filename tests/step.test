@@ -24,19 +24,6 @@ proc progress {text} {
 
 source [file join $tests benchlib.tcl]
 
-# Set the case's lines ".param NAME=0" to the given values
-proc set_params {deck values} {
-    set lines [split [read_text $deck] \n]
-    dict for {name value} $values {
-        set hits [lsearch -all -exact $lines ".param $name=0"]
-        if {[llength $hits] != 1} {
-            error "[file tail $deck]: [llength $hits] lines set $name, not one"
-        }
-        lset lines [lindex $hits 0] ".param $name=$value"
-    }
-    write_text $deck [join $lines \n]
-}
-
 # Copy tb_step into a folder, patched by a case whose parameters take the given values
 proc case_deck {folder case values} {
     global bench

@@ -154,13 +154,15 @@ This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, w
 | diffloop | outputs fed back to the inputs, loop broken by Tian's probe at both feedback wires | `gain_db` (dc_gain), `gbw_mhz` (gbw), `pm_deg` (pm) |
 | cmloop | input common mode held at vcm by ideal sources that feed back only the differential part, CMFB loop broken by Tian's probe between `cmsense` and `cmin` | `gain_db`, `ugf_mhz`, `pm_deg` (cmfb_pm) |
 | step | gain -1 with 30 kohm resistors, drives centred on vcm, a 2 V differential step up and then down | `slew_vus` (slew), `slew_rise_vus`, `slew_fall_vus`, `settle_rise_ns`, `settle_fall_ns` |
+| cmstep | the gain -1 circuit of step with both drives on vcm, which step together by 200 mV up, back, down and back, 1.5 us apart | `error_mv` (cm_step), and for each edge N its `errorN_mv`, the kick `kickN_mv` and the kick's decay time constant `tauN_ns` |
 
 Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow). tb_cmloop runs its transient operating point over 8 us in 100 ns steps: over 4 us it ran for minutes without finishing at some extracted corners of the blocks of commits afd8324 and 6c611f4 in scratch sign-off runs, and over 8 us it did the same for the block of commit 749f256, whose sizes were therefore not kept.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| cc_halved | `tests/faults/cc_halved.patch`, CCA and CCB at 28.5 x 14.25 um in place of 28.5 x 28.5 um | pm (the slew row cannot catch it, because a smaller Cc slews faster) |
+| cc_halved | `tests/faults/cc_halved.patch`, CCA and CCB at 28 x 14 um in place of 28 x 28 um | pm (the slew row cannot catch it, because a smaller Cc slews faster) |
 | m2_width_third | `tests/faults/m2_width_third.patch`, M11A and M11B at a third of their width | pm |
+| cmfb_inverted | `tests/faults/cmfb_inverted.patch`, the inputs of the CMFB amplifier swapped (ME1A on vcm, ME1B on cmin) | cm_step |
 
 Each fault's build remakes the netlist and the layout (`make netlist layout`), so the row is measured on the faulted block's own extraction.
 
