@@ -177,3 +177,16 @@ flow-test: setup char plan emit-check netlist layout unit signoff layout-check r
 
 clean:
 	rm -rf build
+
+# Sweep Rz of the extracted block of the last sign-off run from 0.5 to 2/gm2 at
+# typical and at the worst corner of the pm row, and print the wall time. make
+# test runs it after the sign-off checks.
+STUDIES := build/benches/tb_rzsweep.spice
+netlist: $(STUDIES)
+flow-test: rzsweep
+.PHONY: rzsweep
+rzsweep: $(NETLIST) $(STUDIES)
+	@start=$$(date +%s); status=0; \
+	bin/nunsize rzsweep -corners tt_3v30_27 -worst pm || status=$$?; \
+	echo "make rzsweep: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
+	exit $$status

@@ -73,13 +73,14 @@ proc flow_folder {name} {
     set old [expr {[clock seconds] - 100}]
     set new [expr {[clock seconds] - 50}]
     foreach source {xschem/fdota.sch xschem/fdota.sym xschem/xschemrc xschem/tb_dc.sch xschem/tb_diffloop.sch
-            xschem/tb_cmloop.sch xschem/tb_step.sch layout/fdota.tcl layout/extraction.tcl} {
+            xschem/tb_cmloop.sch xschem/tb_step.sch xschem/tb_rzsweep.sch layout/fdota.tcl layout/extraction.tcl} {
         set path [file join $folder $source]
         write_text $path [expr {$source eq "layout/extraction.tcl" ? $extractionStandIn : ""}]
         file mtime $path $old
     }
     foreach built {build/netlist/fdota.spice build/benches/tb_dc.spice build/benches/tb_diffloop.spice
-            build/benches/tb_cmloop.spice build/benches/tb_step.spice build/layout/fdota.gds} {
+            build/benches/tb_cmloop.spice build/benches/tb_step.spice build/benches/tb_rzsweep.spice
+            build/layout/fdota.gds} {
         set path [write_text [file join $folder $built] "stand-in\n"]
         file mtime $path $new
     }
@@ -147,13 +148,14 @@ test makefile-1.5 {a failing layout check after the sign-off fails make, with th
     list [expr {$status != 0}] $last
 } -result {1 {SIGNOFF OPEN fdota (not signed off): stand-in}}
 
-test makefile-1.6 {make test runs the unit tests and prints the verdict after the layout and relation checks} -body {
+test makefile-1.6 {make test runs the unit tests and prints the verdict after the layout and relation checks and the Rz sweep} -body {
     lassign [flow_make [flow_folder test] test open] status last errors output
     set lines [split [string trimright $output \n] \n]
     set check [lsearch -exact $lines "stand-in layout-check cm"]
     set relation [lsearch -glob $lines "make relation-check: *"]
+    set sweep [lsearch -glob $lines "make rzsweep: *"]
     list $status $last [expr {[lsearch -exact $lines "stand-in unit tests"] >= 0}] \
-        [expr {$check >= 0 && $check < $relation && $relation == [llength $lines] - 2}]
+        [expr {$check >= 0 && $check < $relation && $relation < $sweep && $sweep == [llength $lines] - 2}]
 } -result {0 {SIGNOFF OPEN fdota (not signed off): stand-in} 1 1}
 
 test makefile-1.7 {a dry run lists the steps, runs no sign-off and removes no verdict} -body {

@@ -11,6 +11,7 @@ namespace eval nunsize {
         plan   {?-sizes? ?-tables? ?-out? ?-schematic? ?-expect?}
         emit   {-xschem ?-check? ?-plan? ?-folder?}
         proof  {-expect -values -rows -tolerance ?-limits?}
+        rzsweep {?-corners? ?-worst? ?-points? ?-out? ?-j?}
     }
     variable about {
         help   "print this list"
@@ -20,6 +21,7 @@ namespace eval nunsize {
         plan   "size a block from its spec file (plan SPEC ...) and the tables, or predict given sizes"
         emit   "write the planned sizes into the xschem schematic and its testbenches"
         proof  "hold a plan's predicted rows against simulated values at the worst corner"
+        rzsweep "sweep Rz of the extracted block from 0.5 to 2/gm2, table and plot of GBW and phase margin"
     }
 }
 
@@ -182,6 +184,9 @@ proc nunsize::main {arguments} {
                 if {![proof::command [options proof $rest]]} {
                     return 1
                 }
+            }
+            rzsweep {
+                rzsweep::command [options rzsweep $rest]
             }
             default {
                 usage "unknown subcommand '$subcommand' (subcommands: [join [dict keys $subcommands] {, }])"
