@@ -40,8 +40,8 @@ Findings
      - The phase-margin rule left out the first-stage node capacitance C1 and the drift of Rz. With a second-stage device over 200 um wide, p2 falls to about 1.25 GBW (about 54 deg at tt). At fs_2v97_125_rclow the zero moves into the right half-plane (about 50 deg).
      - Breaks the pm row.
      - p2 is computed as gm2 Cc / (C1 C2 + Cc (C1 + C2)), with C2 holding the load, the sense network and the drains. Rz stays at 1.3/gm2 or more at the slowest hot low-resistor corner (the sizing note of fdota gives about 1.6/gm2 there). The phase margin is sized to 60 deg at the worst corner.
-     - pm row at 85 corners, rz_sweep, ``nunsize proof``, plan relation
-     - open (``nunsize plan`` computes the loop gain of the half circuit with C1 and C2 from the tables' capacitances, the wiring of the spec, Cgd of the second stage and Rz in series with Cc, and holds Rz at 1.7/gm2 or more at every corner. The pm row runs. The loop model is held against an ngspice AC run of the same circuit by plan-8.1. rz_sweep and the proof are not built)
+     - pm row at 85 corners, Rz sweep (``make rzsweep``, tb_rzsweep), ``nunsize proof``, plan relation
+     - open (``nunsize plan`` computes the loop gain of the half circuit with C1 and C2 from the tables' capacitances, the wiring of the spec, Cgd of the second stage and Rz in series with Cc, and holds Rz at 1.7/gm2 or more at every corner. The pm row runs. The loop model is held against an ngspice AC run of the same circuit by plan-8.1. ``make rzsweep`` sweeps Rz from 0.5 to 2 times 1/gm2 on the extracted netlist at tt_3v30_27 and at the worst corner of the pm row, and holds the plan's phase margin within 2 deg at both ends and at the planned Rz. In its run on commit 82b4349 the phase margin went from 38.9 to 70.7 deg at tt_3v30_27 and from 38.9 to 67.2 deg at ss_2v97_125_rclow, and the plan lay 0.58 deg from it at most. The proof is not built)
    * - DR5
      - Every node of the CMFB loop lies inside fdota, and a probe inside the block would be an ideal element. The cmloop bench had no place to break the loop, so cmfb_pm could never be measured.
      - Breaks a binding row.

@@ -132,7 +132,7 @@ Write the netlists from the schematics with
 
     make netlist
 
-This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice`, `tb_diffloop.spice`, `tb_cmloop.spice` and `tb_step.spice`. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
+This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice`, `tb_diffloop.spice`, `tb_cmloop.spice` and `tb_step.spice`, and the deck of the Rz sweep, `tb_rzsweep.spice`, which is a study and no bench of the sign-off. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
 
 Every testbench of fdota (each `xschem/tb_*.sch` that places `fdota.sym`) takes its load and reference current from the plan. The load capacitors take `{cload}` and the reference source `dc {iref}`, and a code block named PLAN holds `.param cload=2p iref=10u`, which `nunsize emit` writes from the `testbench` lines of `build/plan/fdota.sizes`. A new testbench needs the same block, or emit fails and names it. You change the load and the reference current in the spec (`load`, `ibias`), never in a testbench.
 
@@ -172,6 +172,12 @@ After a sign-off run, check the extracted block with
 
 This reads the extracted netlist and the dc logs that the sign-off run left, and runs `layout/extraction.tcl` three times. `count` prints the resistors and nodes of each net and fails when the netlist holds more than 3,000 resistors, the budget that keeps a bench run cheap. `sources` runs tb_dc once at tt on the extracted netlist and prints the source voltage of every device of the mirrors of MB1, MB3 and ME2A and its shift from the reference. `cm` runs tb_dc on the schematic at every corner, as drawn and finger by finger, and fails when the wiring (the extracted static output common mode less the finger-by-finger schematic's) differs by more than 3 mV at any corner. It also prints how far the fingers alone move the schematic's figure. It prints its wall time on its last line (71 s on 2 cores in a scratch run after a sign-off run of the layout of commit 777c0ce).
 
+You sweep the compensation resistor of the signed-off block with
+
+    make rzsweep
+
+This runs `bin/nunsize rzsweep -corners tt_3v30_27 -worst pm`. It runs `tb_rzsweep` (the differential loop of tb_diffloop with the length of XRZA and XRZB as a parameter) on a copy of the extracted netlist of the last sign-off run, at nine Rz from 0.5 to 2 times 1/gm2 and at the planned Rz, at tt_3v30_27 and at the corner where that run found the least phase margin. It writes a table for each corner and a plot of phase margin and GBW against Rz gm2 to `build/rzsweep/`. It fails when a run or a figure is missing, when the plan's phase margin lies more than 2 deg from the sweep's at either end or at the planned Rz, or when the planned point lies more than 0.1 deg or 0.5 % from tb_diffloop in the sign-off run. It prints its wall time on its last line (43 and 46 s on 2 cores, pinned, in two scratch runs on commit 82b4349). Sizing of fdota (section Rz sweep) shows the results.
+
 ## Open items and listed misses
 
 What is not met yet stands in `signoff/pending`, one row per item with its reason. `signoff` still runs and prints every item on that list. Rows can only be removed or narrowed. The one kind of row that may be added is a row whose reason starts with `tool:`, which reports a fault in `signoff` itself.
@@ -184,7 +190,7 @@ Run the whole check with
 
     make test
 
-This sets up, builds the device tables, plans the block and holds the committed schematic against the plan (`make emit-check`), builds the netlists and the layout, runs the unit tests, the full `signoff run`, `make layout-check` and `make relation-check`, and prints the sign-off verdict last. It fails when any of these fail. The unit tests read the tables that `make char` has just built. `make` runs the same flow without the unit tests and the relation check.
+This sets up, builds the device tables, plans the block and holds the committed schematic against the plan (`make emit-check`), builds the netlists and the layout, runs the unit tests, the full `signoff run`, `make layout-check`, `make relation-check` and `make rzsweep`, and prints the sign-off verdict last. It fails when any of these fail. The unit tests read the tables that `make char` has just built. `make` runs the same flow without the unit tests, the relation check and the Rz sweep.
 
 The unit tests alone run with `tclsh tests/all.tcl`. It runs every `tests/*.test` file and prints `N passed, N failed` as its last line. The run fails on a failing test that `tests/misses` does not list, and also on a listed miss whose test now passes or no longer exists.
 
@@ -213,11 +219,11 @@ Every testbench runs at all 85 corners on the extracted netlist, so the CPU time
 | cmloop | 2.18 | 2.32 |
 | step | 1.77 | 1.95 |
 
-cmloop costs more because its transient operating point now runs 8 us in place of 4 us (see the testbenches above). `make relation-check` runs tb_step on the schematic at all 85 corners (about 1 s of CPU each) and two proofs.
+cmloop costs more because its transient operating point now runs 8 us in place of 4 us (see the testbenches above). `make relation-check` runs tb_step on the schematic at all 85 corners (about 1 s of CPU each) and two proofs. `make rzsweep` was added after the CI run of 498f8ba and is not in the times above. It runs tb_rzsweep 20 times (about 2.5 s of CPU each) and four plans of given sizes (about 12 s wall each), and took 43 and 46 s on 2 cores in two scratch runs on commit 82b4349.
 
 The whole table is projected from these figures as follows. The six testbenches not built are taken at the cost of the nearest built one: cmstep and startup at about 2 s like step, noise and rejection at 2.1 s like diffloop, swing at 2 s, and offset as 30 samples of dc at typical. The nine that run at every corner then cost about 17.6 s of CPU a corner, 1,500 s over 85 corners, and offset adds 31 s, so the spec check would take about 770 s on 2 cores. The two faults built took 209 s; the four faults of the statement of work would take about 420 s, because cmfb_inverted simulates cm_step and outputs_shorted needs only LVS. With the 540 s of the other steps (the unit tests take most of it), the whole CI run would take about 1,730 s, 29 minutes: inside the 45-minute budget. The time of one deck varies by up to 60 % between runs on this machine.
 
-`make plan` misses its target of 5 s, because loading the ten tables and searching about 490 candidates take most of its time (listed as the miss plan-11.1). `make char`, `make plan`, `make signoff`, `make layout-check` and `make relation-check` print their wall time and exit status on their last line, so every CI log records them.
+`make plan` misses its target of 5 s, because loading the ten tables and searching about 490 candidates take most of its time (listed as the miss plan-11.1). `make char`, `make plan`, `make signoff`, `make layout-check`, `make relation-check` and `make rzsweep` print their wall time and exit status on their last line, so every CI log records them.
 
 ## Design review
 

@@ -148,6 +148,59 @@ The plan's figures and the sign-off figures of the CI run of commit 498f8ba, at 
 
 The plan aimed at 15 % over every limit at the worst corner and predicted 16.1 % for slew. The sign-off run measured 13.7 %, because this block lost 0.39 V/us to extraction beyond the relation, where the block of commit 04d943c, whose loss the spec carries, lost 0.17 V/us. A plan with the larger loss (commit 749f256, a tail of 13 fingers and Cc of 28.5 um) left the transient operating point of tb_cmloop unfinished at some extracted corners, so the block stays at these sizes. cmfb_pm is 56.16 deg at worst (ss_3v63_125_rclow), which the plan does not predict. The static output common-mode error of the dc testbench (not a row) lies between -7.83 and +0.35 mV over the 85 corners of the extracted netlist.
 
+## Rz sweep
+
+Rz sets the zero of the Miller compensation, and the plan holds it at 1.7/gm2 or more at every corner (DR4). `make rzsweep` measures what Rz does to the phase margin and GBW of the extracted block. It runs tb_rzsweep, which is tb_diffloop with the length of XRZA and XRZB as the parameter `rz_length`, on a copy of the extracted netlist of the last sign-off run in which the two Rz lines take that parameter. gm2 is the plan's `gm2_us` at the corner, and Rz steps from 0.5 to 2 times 1/gm2 in nine points evenly spaced on a log scale, with the planned Rz (L = 10.5 um) as a tenth point. The length of each point is taken from a small ngspice deck of res_high_po_1p41 alone on the corner's models and temperature, and the Rz in the tables is that deck's value at the length, so it is the kit's value at the corner. Every point is one ngspice run on the corner's models, temperature and supply, as signoff builds them. The sweep runs at tt_3v30_27 and at ss_2v97_125_rclow, where the sign-off run found the least phase margin (63.20 deg).
+
+The figures below come from `make rzsweep` on commit 82b4349 after `make plan` on the same commit, on the extracted netlist and values of the sign-off run of commit 1e57451, whose schematic and layout commit 82b4349 keeps. The plot is a generated file, drawn by `nunsize rzsweep` (`lib/nunsize/rzsweep.tcl`) in that run and copied from `build/rzsweep/rzsweep.png`. Each open circle is the planned Rz.
+
+![Phase margin and GBW against Rz gm2](rzsweep.png)
+
+At tt_3v30_27 (gm2 866.8 uS, so 1/gm2 is 1.154 kohm):
+
+| L (um) | Rz (kohm) | Rz gm2 | GBW (MHz) | Phase margin (deg) |
+|---|---|---|---|---|
+| 1.298 | 0.5768 | 0.500 | 35.31 | 38.90 |
+| 1.772 | 0.6860 | 0.595 | 35.19 | 41.22 |
+| 2.335 | 0.8157 | 0.707 | 35.11 | 43.92 |
+| 3.006 | 0.9702 | 0.841 | 35.08 | 47.06 |
+| 3.803 | 1.1538 | 1.000 | 35.16 | 50.67 |
+| 4.750 | 1.3719 | 1.189 | 35.42 | 54.83 |
+| 5.877 | 1.6314 | 1.414 | 35.99 | 59.57 |
+| 7.218 | 1.9402 | 1.682 | 37.06 | 64.87 |
+| 8.812 | 2.3074 | 2.000 | 38.97 | 70.71 |
+| 10.5, planned | 2.6961 | 2.337 | 41.99 | 75.81 |
+
+At ss_2v97_125_rclow (gm2 726.9 uS, so 1/gm2 is 1.376 kohm):
+
+| L (um) | Rz (kohm) | Rz gm2 | GBW (MHz) | Phase margin (deg) |
+|---|---|---|---|---|
+| 2.151 | 0.6878 | 0.500 | 29.46 | 38.85 |
+| 2.781 | 0.8181 | 0.595 | 29.38 | 40.89 |
+| 3.529 | 0.9727 | 0.707 | 29.32 | 43.29 |
+| 4.419 | 1.1567 | 0.841 | 29.31 | 46.07 |
+| 5.478 | 1.3756 | 1.000 | 29.37 | 49.28 |
+| 6.737 | 1.6359 | 1.189 | 29.54 | 52.97 |
+| 8.234 | 1.9454 | 1.414 | 29.91 | 57.19 |
+| 10.015 | 2.3136 | 1.682 | 30.59 | 61.96 |
+| 10.5, planned | 2.4139 | 1.755 | 30.82 | 63.20 |
+| 12.132 | 2.7513 | 2.000 | 31.77 | 67.21 |
+
+The phase margin rises steadily with Rz over the whole range, by about 32 deg at tt and 28 deg at ss_2v97_125_rclow, and it reaches the 55 deg of the pm row at ss_2v97_125_rclow between 1.19 and 1.41 times 1/gm2. The GBW stays within 1 % below Rz = 1/gm2 and rises above it. At 2/gm2 it lies 11 % (tt) and 8 % (ss_2v97_125_rclow) above its value at 1/gm2, because the zero then lies in the left half-plane and lifts the loop gain near the crossing. The planned Rz lies at 2.34/gm2 at tt, past the swept range, and at 1.75/gm2 at ss_2v97_125_rclow, which is also the corner of the plan's least Rz gm2 (1.77 in the plan's own figures). The plan puts Rz at 2.433 kohm there, 0.8 % above the kit's 2.414 kohm, because the plan's passive deck takes the transistor parameters of tt, and those of ss widen the poly of the resistor (`sw_polycd`). A scratch run of the Rz deck of this corner with the tt parameters in place of the ss ones gave 2.4326 kohm, the plan's value.
+
+`make rzsweep` also holds the sweep against two other methods and fails on a miss. The plan's loop model is evaluated at the same Rz by `nunsize plan spec/fdota.tcl -sizes` on a copy of `build/netlist/fdota.spice` with XRZA and XRZB at the point's length (the layout's figures, with the spec's wiring), at both ends of the sweep, and read from `build/plan/fdota.expect` at the planned Rz. The limit is 2 deg.
+
+| Corner | Rz gm2 | Phase margin, sweep (deg) | Phase margin, plan (deg) | Apart (deg) |
+|---|---|---|---|---|
+| tt_3v30_27 | 0.500 | 38.90 | 38.32 | +0.58 |
+| tt_3v30_27 | 2.000 | 70.71 | 70.23 | +0.48 |
+| tt_3v30_27 | 2.337, planned | 75.81 | 75.92 | -0.11 |
+| ss_2v97_125_rclow | 0.500 | 38.85 | 38.90 | -0.05 |
+| ss_2v97_125_rclow | 1.755, planned | 63.20 | 63.31 | -0.11 |
+| ss_2v97_125_rclow | 2.000 | 67.21 | 67.47 | -0.26 |
+
+The planned point is the circuit of tb_diffloop, and it is held against tb_diffloop's figures in the values of the sign-off run, within 0.1 deg and 0.5 %. Both corners agree to the printed digits (75.812 deg and 41.988 MHz at tt_3v30_27, 63.200 deg and 30.819 MHz at ss_2v97_125_rclow).
+
 ## Two more specifications
 
 `tests/cases/heavy.tcl` (5 pF load, slew at least 5 V/us, GBW at least 10 MHz) and `tests/cases/light.tcl` (1 pF load, GBW at least 40 MHz) are fdota's spec with another load, Cc range and limits file, and fdota's wiring and losses. tests/specs.test plans each, emits it into a scratch copy of the schematics, netlists it and runs dc, diffloop, cmloop and step on the schematic at typical and at the plan's worst corner of each row. In the CI run of commit 498f8ba every row was met at every corner run.
