@@ -112,6 +112,7 @@ test rzsweep-3.1 {the figure reader fails a garbled, missing, repeated or refuse
             missing 0 [string map {"gbw_mhz = 4.20e+01\n" ""} $good] \
             twice 0 "$good$good" \
             exit 1 $good \
+            refused 1 "${good}Error: not the working state: outputs 412 mV apart\n" \
             error 0 "${good}Error: the loop gain does not cross 0 dB between 1 Hz and 1 GHz\n" \
             good 0 $good] {
         lappend results $name [failure {nunsize::rzsweep::figures $output $status {gbw_mhz pm_deg rz_length} case}]
@@ -123,6 +124,7 @@ test rzsweep-3.1 {the figure reader fails a garbled, missing, repeated or refuse
     missing {rzsweep: case: no gbw_mhz printed}\
     twice {rzsweep: case: gbw_mhz printed twice}\
     exit {rzsweep: case: ngspice exited 1: rz_length = 1.05e+01}\
+    refused {rzsweep: case: ngspice exited 1: Error: not the working state: outputs 412 mV apart}\
     error {rzsweep: case: Error: the loop gain does not cross 0 dB between 1 Hz and 1 GHz}\
     good passed}
 

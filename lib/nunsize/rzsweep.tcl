@@ -173,15 +173,16 @@ proc nunsize::rzsweep::point_deck {bench corner record block length} {
 # Return the named figures of a run's output. A run that exited non-zero,
 # printed an error, or printed a figure garbled, twice or not at all fails.
 proc nunsize::rzsweep::figures {output status names what} {
-    set last [lindex [split [string trim $output] \n] end]
+    set lines [split [string trim $output] \n]
+    set errors [lsearch -all -inline -regexp -nocase $lines {^\s*error\M}]
     if {$status != 0} {
-        nunsize::fail "rzsweep: $what: ngspice exited $status: $last"
+        nunsize::fail "rzsweep: $what: ngspice exited $status: [lindex [concat $errors [lrange $lines end end]] 0]"
+    }
+    if {[llength $errors]} {
+        nunsize::fail "rzsweep: $what: [lindex $errors 0]"
     }
     set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\M} $line]} {
-            nunsize::fail "rzsweep: $what: $line"
-        }
+    foreach line $lines {
         if {![regexp {^\s*(\w+)\s*=} $line -> name] || $name ni $names} {
             continue
         }
