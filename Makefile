@@ -12,6 +12,8 @@ XSCHEM_TCL := set undo_type memory
 NETLIST := build/netlist/fdota.spice
 BENCHES := build/benches/tb_dc.spice build/benches/tb_diffloop.spice build/benches/tb_cmloop.spice \
 	build/benches/tb_step.spice build/benches/tb_cmstep.spice
+# Testbenches of studies, which sign-off does not run
+STUDIES := build/benches/tb_rzsweep.spice
 GDS := build/layout/fdota.gds
 EXTRACTED := build/signoff/fdota/netlists/fdota.spice
 
@@ -46,7 +48,7 @@ endef
 
 # Every target that shares its name with a folder must stay phony.
 .PHONY: all flow setup netlist layout char plots model-load plan emit emit-check signoff layout-check relation-check \
-	unit test flow-test clean
+	rzsweep unit test flow-test clean
 
 # The whole flow from a fresh clone, with the sign-off verdict last
 all:
@@ -57,7 +59,7 @@ flow: setup char plan emit-check netlist layout signoff layout-check
 setup:
 	mkdir -p $(HOME)/.xschem build
 
-netlist: $(NETLIST) $(BENCHES)
+netlist: $(NETLIST) $(BENCHES) $(STUDIES)
 
 $(NETLIST): xschem/fdota.sch xschem/fdota.sym xschem/xschemrc
 	@mkdir -p $(HOME)/.xschem build/netlist
@@ -166,6 +168,14 @@ relation-check: netlist
 	echo "make relation-check: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
 	exit $$status
 
+# Sweep Rz of the extracted block of the last sign-off run from 0.5 to 2/gm2 at
+# typical and at the worst corner of the pm row, and print the wall time
+rzsweep: $(NETLIST) $(STUDIES)
+	@start=$$(date +%s); status=0; \
+	bin/nunsize rzsweep -corners tt_3v30_27 -worst pm || status=$$?; \
+	echo "make rzsweep: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
+	exit $$status
+
 unit: netlist char
 	tclsh tests/all.tcl
 
@@ -173,20 +183,7 @@ unit: netlist char
 test:
 	$(call verdict_last,flow-test)
 
-flow-test: setup char plan emit-check netlist layout unit signoff layout-check relation-check
+flow-test: setup char plan emit-check netlist layout unit signoff layout-check relation-check rzsweep
 
 clean:
 	rm -rf build
-
-# Sweep Rz of the extracted block of the last sign-off run from 0.5 to 2/gm2 at
-# typical and at the worst corner of the pm row, and print the wall time. make
-# test runs it after the sign-off checks.
-STUDIES := build/benches/tb_rzsweep.spice
-netlist: $(STUDIES)
-flow-test: rzsweep
-.PHONY: rzsweep
-rzsweep: $(NETLIST) $(STUDIES)
-	@start=$$(date +%s); status=0; \
-	bin/nunsize rzsweep -corners tt_3v30_27 -worst pm || status=$$?; \
-	echo "make rzsweep: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
-	exit $$status
