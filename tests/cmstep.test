@@ -381,6 +381,20 @@ test cmstep-3.5 {the drive's sense catches edges measured in each other's window
     removeDirectory edges_swapped
 } -result {{edge 1:} {edge 2:} {edge 3:} {edge 4:}}
 
+test cmstep-3.6 {the loop's time constant catches every time constant printed at twice or half its value} -setup {
+    set folder [run_folder tau_scaled]
+} -body {
+    set loopTau [loop_tau $folder]
+    set results {}
+    foreach scale {2 0.5} {
+        set figures [passing_case $folder cmstep_tau_scaled.patch [dict create tau_scale $scale]]
+        lappend results [list $scale [llength [tau_misses $figures $loopTau]]]
+    }
+    set results
+} -cleanup {
+    removeDirectory tau_scaled
+} -result {{2 4} {0.5 4}}
+
 # A bump of 50 mV that ends 2 ns before the error window or starts 2 ns into
 # it, on either side of vcm
 test cmstep-4.1 {the error counts a bump from 2 ns after the settling time and not one that ends 2 ns before it} -setup {

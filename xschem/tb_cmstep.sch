@@ -160,10 +160,8 @@ foreach edge 1 2 3 4
     echo Note: edge $edge prints no time constant because its kick does not decay
   else
     let decay = (vocm - final) / (peak - final)
-    let k = 0
-    while time[k] lt peak_at
-      let k = k + 1
-    end
+    let points = length(time)
+    let k = floor(points - mean(time ge peak_at) * points + 0.5)
     while decay[k] gt 0.367879 and time[k] lt stop
       let k = k + 1
     end

@@ -132,7 +132,7 @@ Write the netlists from the schematics with
 
     make netlist
 
-This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice`, `tb_diffloop.spice`, `tb_cmloop.spice` and `tb_step.spice`, and the deck of the Rz sweep, `tb_rzsweep.spice`, which is a study and no bench of the sign-off. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
+This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice`, `tb_diffloop.spice`, `tb_cmloop.spice`, `tb_step.spice` and `tb_cmstep.spice`, and the deck of the Rz sweep, `tb_rzsweep.spice`, which is a study and no bench of the sign-off. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
 
 Every testbench of fdota (each `xschem/tb_*.sch` that places `fdota.sym`) takes its load and reference current from the plan. The load capacitors take `{cload}` and the reference source `dc {iref}`, and a code block named PLAN holds `.param cload=2p iref=10u`, which `nunsize emit` writes from the `testbench` lines of `build/plan/fdota.sizes`. A new testbench needs the same block, or emit fails and names it. You change the load and the reference current in the spec (`load`, `ibias`), never in a testbench.
 
@@ -157,6 +157,8 @@ This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, w
 | cmstep | the gain -1 circuit of step with both drives on vcm, which step together by 200 mV up, back, down and back, 1.5 us apart | `error_mv` (cm_step), and for each edge N its `errorN_mv`, the kick `kickN_mv` and the kick's decay time constant `tauN_ns` |
 
 Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow). tb_cmloop runs its transient operating point over 8 us in 100 ns steps: over 4 us it ran for minutes without finishing at some extracted corners of the blocks of commits afd8324 and 6c611f4 in scratch sign-off runs, and over 8 us it did the same for the block of commit 749f256, whose sizes were therefore not kept.
+
+tb_cmstep refuses only outputs outside the rails or more than 300 mV apart. An output common mode far from vcm is its figure, and is reported, not refused, because signoff counts a refused run as no value. With the 300 mV refusal of the other testbenches every run of the fault cmfb_inverted was refused (85 of 85 in a scratch `signoff run --only faults` on commit 2fdfa51 with tb_cmstep added), and the fault went uncaught. Each edge also prints the kick of the output common mode at its step and the time constant of the kick's decay to 1/e of its distance from the final level. A CMFB loop that behaves like a single pole sets that time constant near 1/(2 pi UGF) of tb_cmloop, which the unit test cmstep-3.2 holds within 0.75 to 1.33 at the typical corner on the schematic. An edge whose kick does not decay prints a line that starts with `Note:` in place of its time constant.
 
 | Fault | Patch | Must fail |
 |---|---|---|
