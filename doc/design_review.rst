@@ -3,7 +3,7 @@ Design review of fdota
 
 This table takes its findings from Design review of the plan, numbered DR1 to DR14 as there, DR15 to DR19 from its section Review of the first block as built, and DR20 to DR23 from its section Review of the re-sized block. That document states that the plan was changed for each finding and that no requirement was eased. What the review itself did is described there, not here.
 
-A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status after the repair of the slew relation: fdota planned by ``nunsize plan`` with the corrected relation and written by ``nunsize emit`` (the sizes of commit 1e57451, planned again unchanged in commit 498f8ba). Unless a row names another run, its sign-off figures come from ``signoff run`` in the CI run of commit 498f8ba (``.ci/run`` on a clean clone with an empty home folder, pinned to 2 cores), where drc, lvs, pex and faults passed and the testbenches dc, diffloop, cmloop and step ran at all 85 corners on the extracted netlist: supply_current at most 275.3 uA, dc_gain at least 102.3 dB, gbw at least 29.40 MHz, pm at least 63.20 deg, cmfb_pm at least 56.16 deg and slew at least 11.37 V/us, all met.
+A finding is open until the test or run that covers it exists in the project. Covered means that the run exists. Whether it passes is shown by ``signoff`` and by the open items in ``signoff/pending``. The status column gives the status after the common-mode step testbench and the Rz sweep were added to fdota as planned by ``nunsize plan`` and written by ``nunsize emit`` (the sizes of commit 1e57451, planned again unchanged in commit 498f8ba). Unless a row names another run, its sign-off figures come from ``signoff run`` in the CI run of commit 8968cab (``.ci/run`` on a clean clone with an empty home folder, pinned to 2 cores), where drc, lvs, pex and faults passed and the testbenches dc, diffloop, cmloop, step and cmstep ran at all 85 corners on the extracted netlist: supply_current at most 275.3 uA, dc_gain at least 102.3 dB, gbw at least 29.40 MHz, pm at least 63.20 deg, cmfb_pm at least 56.16 deg, slew at least 11.37 V/us and cm_step at most 11.01 mV, all met.
 
 Findings
 --------
@@ -35,7 +35,7 @@ Findings
      - Breaks the faults check.
      - ``nunsize emit`` is a designer command that writes the committed schematic. ``make netlist`` runs xschem only, and every fault build uses it. CI runs ``nunsize emit -check`` against a fresh plan.
      - sign-off faults check, emit check in CI
-     - open (``make netlist`` runs xschem only. ``make test``, which CI runs, runs ``nunsize emit -check`` against a fresh plan, and emit-3.x of the unit tests show it naming each changed size. The faults are not built)
+     - covered (``make netlist`` runs xschem only, and every fault build runs it. ``make test``, which CI runs, runs ``nunsize emit -check`` against a fresh plan, and emit-3.x of the unit tests show it naming each changed size. In the CI run of commit 8968cab the faults check caught cc_halved, m2_width_third and cmfb_inverted on their own builds. The fault outputs_shorted is not built)
    * - DR4
      - The phase-margin rule left out the first-stage node capacitance C1 and the drift of Rz. With a second-stage device over 200 um wide, p2 falls to about 1.25 GBW (about 54 deg at tt). At fs_2v97_125_rclow the zero moves into the right half-plane (about 50 deg).
      - Breaks the pm row.
@@ -65,7 +65,7 @@ Findings
      - Breaks the CI budget.
      - The full datasheet runs in ``make datasheet`` with the corner files that nunsize builds. CI runs ``nunsize verify`` at the typical corner only, and the README records the measured CI time.
      - measured CI time
-     - open (the README records 1031 s for the whole CI run of commit 498f8ba on 2 cores, of which ``signoff run`` took 493 s, measured without the CACE datasheet and ``nunsize verify``, which are not built)
+     - open (the CI run of commit 8968cab took 1665 s on 2 cores, of which ``signoff run`` took 1057 s, measured without the CACE datasheet and ``nunsize verify``, which are not built)
    * - DR9
      - GBW was sized by gm1/(2 pi Cc) but is measured at the 0 dB crossing, which lies near 0.88 of it when p2 is 1.6 GBW. A block sized to the formula reads about 17.6 MHz at ss_2v97_125_rchigh.
      - Erodes margin, and breaks the gbw row if sized to the formula.
@@ -101,14 +101,14 @@ Findings
      - Breaks step, cmstep and swing.
      - The sources of every gain -1 testbench are centred on vcm.
      - step, cmstep and swing testbenches
-     - open (tb_step centres both drives on vcm and runs at all 85 corners. The cmstep and swing benches are not built)
+     - open (tb_step and tb_cmstep centre both drives on vcm and run at all 85 corners. tb_cmstep steps the drives 200 mV above and below vcm. The swing bench is not built)
 
    * - DR15
      - With the CMFB loop broken between cmsense and cmin in a circuit that feeds the outputs back to the inputs, the broken loop has a right-half-plane pole through the tail. T(1 Hz) sits at -180 deg with 35 to 44 dB at every corner, so a bench written like tb_diffloop stops on its phase check, and one that skips the check prints a margin that does not apply.
      - Breaks cmfb_pm as measured.
      - The cmloop bench holds the input common mode at vcm and feeds back only the differential part with ideal testbench sources. The closed loop of the real circuit is shown stable in the time domain by the cmstep and startup benches.
      - cmloop bench and its unit test, cmstep and startup rows
-     - open (tb_cmloop holds the inputs at vcm with ideal sources that feed back only the differential part and keeps its phase check at 1 Hz. cmloop-4.1 shows that the loop with the outputs fed straight back is refused at -180 deg, and cmloop-3.1 holds the probe against an inductor-broken loop. The cmstep and startup benches are not built)
+     - open (tb_cmloop holds the inputs at vcm with ideal sources that feed back only the differential part and keeps its phase check at 1 Hz. cmloop-4.1 shows that the loop with the outputs fed straight back is refused at -180 deg, and cmloop-3.1 holds the probe against an inductor-broken loop. In the CI run of commit 8968cab the closed loop of the gain -1 circuit settles after every edge of tb_cmstep at all 85 corners on the extracted netlist, each kick decaying with 0.91 to 1.25 times 1/(2 pi UGF) of tb_cmloop at the same corner. The startup bench is not built)
    * - DR16
      - vbp follows vdd, so the current of MB2 and of M7 moves with vdd as a common-mode current, and MB6 adds a vdd-dependent current to the tail. The CMFB corrects it only through gm(ME1A). PSRR at 1 kHz is 43 to 47 dB on the schematic.
      - Breaks the psrr stretch row by 23 to 27 dB.
@@ -120,7 +120,7 @@ Findings
      - Breaks cm_step and startup once the tool moves the tail.
      - ``nunsize plan`` sets M7 so that ME1A takes half of ME0 at typical, and checks at every corner that the split keeps 30 % of the CMFB range to both ends (the start-up threshold I(MX) and the whole of ME0). The schematic writer keeps no size table.
      - plan tests, cmstep and startup rows
-     - open (the plan holds the split at every corner and ``xschem/draw_fdota.tcl`` takes its sizes from a sizes file. The cmstep and startup benches are not built)
+     - open (the plan holds the split at every corner and ``xschem/draw_fdota.tcl`` takes its sizes from a sizes file. The cm_step row is met at all 85 corners on the extracted netlist, 11.01 mV at worst at fs_2v97_125_rchigh in the CI run of commit 8968cab. The startup bench is not built)
    * - DR18
      - The thick-oxide nfet mismatch of the kit is 8.2 mV um per device, so a 20 um2 pair gives 2.6 mV of offset sigma, and 30 samples at tt gave 2.74 mV.
      - Breaks the offset_sigma stretch row.
@@ -132,13 +132,13 @@ Findings
      - Erodes binding margins.
      - Trace the static error to the layout and mend it there. The plan carries the extracted wiring capacitance of the first-stage outputs, the outputs, the tail and the nodes that ride on it, the cascode nodes and the CMFB mirror node, with the run named, into its predictions.
      - cmstep and startup rows, plan predictions against sign-off, ``make layout-check``, ``make relation-check`` and tests/extraction.test
-     - open (the spec carries the wiring capacitances and the losses, each naming its run, and Sizing of fdota sets the predictions beside the sign-off figures. The layout is mended as Layout of fdota describes, and ``make layout-check`` holds the wiring's share of the static output common-mode error within 3 mV at all 85 corners. cmfb_pm and slew are measured on the extracted netlist at all 85 corners, and the slew relation with the extracted wiring reads within 5 % of the step testbench there (DR21). The cmstep and startup benches are not built)
+     - open (the spec carries the wiring capacitances and the losses, each naming its run, and Sizing of fdota sets the predictions beside the sign-off figures. The layout is mended as Layout of fdota describes, and ``make layout-check`` holds the wiring's share of the static output common-mode error within 3 mV at all 85 corners. cmfb_pm and slew are measured on the extracted netlist at all 85 corners, and the slew relation with the extracted wiring reads within 5 % of the step testbench there (DR21). The cm_step row, which includes the static error, is met at all 85 corners, 11.01 mV at worst in the CI run of commit 8968cab. The startup bench is not built)
    * - DR20
      - Mismatch alone moves the static output common mode past the 20 mV of the cm_step and startup rows: 30 fixed-seed samples of dc on the extracted netlist gave -20.1 to +14.6 mV at tt_3v30_27 and -26.3 to +11.2 mV at fs_2v97_125_rchigh, 4 of 30 past 20 mV. The CMFB corrects an imbalance of the separate mirrors only through gm(ME1A), about 90 uS.
      - Breaks cm_step and startup in about one part in eight.
      - Raise the CMFB transconductance about threefold and enlarge the mirror references and copies that set the balance. The plan predicts the sigma of the common-mode error, and rows of the sign-off configuration hold it over 30 samples.
      - common-mode error over 30 samples, plan prediction, cm_step and startup rows
-     - open (left to the start-up issue: the CMFB and the mirrors are as before, and no row or prediction holds the common mode over mismatch yet)
+     - open (left to the start-up issue: the CMFB and the mirrors are as before, and no row or prediction holds the common mode over mismatch yet. The cm_step row is judged on nominal devices only)
    * - DR21
      - The plan's slew relation read high: 11.52 V/us predicted at fs_2v97_m40_rchigh where the step testbench measured 9.989 V/us after extraction. The tail node's capacitance makes the rising edge 13 to 18 % slower than the falling one, and for another load the relation read 9 to 20 % high on the schematic.
      - Breaks the slew row.
@@ -160,4 +160,4 @@ Findings
 Notes for the designers
 -----------------------
 
-The tail has only 0.26 to 0.40 V of VDS at ss_2v97_m40, and a 100 mV drop of the input common mode brings it near triode, so the cmstep testbench must be checked at that corner. The meaning of sf and fs must be read from the model parameters, because a file's header comment is not reliable.
+The tail has only 0.26 to 0.40 V of VDS at ss_2v97_m40, and a 100 mV drop of the input common mode brings it near triode, so the cmstep testbench must be checked at that corner. tb_cmstep's third edge is that drop (the drives fall from vcm to 200 mV below it, the inputs 100 mV). In the CI run of commit 8968cab it left 3.81 mV of error at ss_2v97_m40 (3.62 and 3.99 mV at its passive extremes) against 0.88 mV with the drives on vcm. In a scratch run of the extracted block at that corner the tail fell from 0.385 V to 0.305 V on that edge, and in one of the schematic the VDS of M0 fell from 0.386 V to 0.310 V with 213 mV over its VDSAT at the least. The meaning of sf and fs must be read from the model parameters, because a file's header comment is not reliable.

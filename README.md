@@ -158,7 +158,7 @@ This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, w
 
 Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow). tb_cmloop runs its transient operating point over 8 us in 100 ns steps: over 4 us it ran for minutes without finishing at some extracted corners of the blocks of commits afd8324 and 6c611f4 in scratch sign-off runs, and over 8 us it did the same for the block of commit 749f256, whose sizes were therefore not kept.
 
-tb_cmstep refuses only outputs outside the rails or more than 300 mV apart. An output common mode far from vcm is its figure, and is reported, not refused, because signoff counts a refused run as no value. With the 300 mV refusal of the other testbenches every run of the fault cmfb_inverted was refused (85 of 85 in a scratch `signoff run --only faults` on commit 2fdfa51 with tb_cmstep added), and the fault went uncaught. Each edge also prints the kick of the output common mode at its step and the time constant of the kick's decay to 1/e of its distance from the final level. A CMFB loop that behaves like a single pole sets that time constant near 1/(2 pi UGF) of tb_cmloop, which the unit test cmstep-3.2 holds within 0.75 to 1.33 at the typical corner on the schematic. An edge whose kick does not decay prints a line that starts with `Note:` in place of its time constant.
+tb_cmstep refuses only outputs outside the rails or more than 300 mV apart. An output common mode far from vcm is its figure, and is reported, not refused, because signoff counts a refused run as no value. With the 300 mV refusal of the other testbenches every run of the fault cmfb_inverted was refused (85 of 85 in a scratch `signoff run --only faults` on commit 2fdfa51 with tb_cmstep added), and the fault went uncaught. Each edge also prints the kick of the output common mode at its step and the time constant of the kick's decay to 1/e of its distance from the final level. A CMFB loop that behaves like a single pole sets that time constant near 1/(2 pi UGF) of tb_cmloop, which the unit test cmstep-3.2 holds within 0.75 to 1.33 at the typical corner on the schematic. In the CI run of commit b670a65 the ratio to tb_cmloop's figure at the same corner lay between 0.91 and 1.25 at every edge of all 85 corners on the extracted netlist, and every kick had the sense of its drive step. An edge whose kick does not decay prints a line that starts with `Note:` in place of its time constant.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -202,30 +202,34 @@ CI calls `.ci/run`, which checks that every tool is present, installs tcllib and
 
 ## CI time
 
-CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit 498f8ba with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-25.
+CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit b670a65 with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-26.
 
 | Step | Wall time |
 |---|---|
-| whole `.ci/run` | 1031 s |
-| `make char` (10 tables, target under 60 s) | 36 s |
-| `make plan` (target under 5 s) | 29.2 s |
-| `signoff run` | 493 s |
-| checks of `signoff run`, as it prints them | spec 284 s, faults 209 s, pex 4 s, drc 5 s, lvs 2 s |
-| `make layout-check` | 31 s |
-| `make relation-check` | 28 s |
+| whole `.ci/run` | 1596 s |
+| `make char` (10 tables, target under 60 s) | 35 s |
+| `make plan` (target under 5 s) | 28.6 s |
+| `signoff run` | 1002 s |
+| checks of `signoff run`, as it prints them | spec 498 s, faults 504 s, pex 4 s, drc 5 s, lvs 1 s |
+| `make layout-check` | 38 s |
+| `make relation-check` | 27 s |
+| `make rzsweep` | 47 s |
 
-Every testbench runs at all 85 corners on the extracted netlist, so the CPU time of one run is a figure of the testbench. The table gives the CPU seconds of one run at tt_3v30_27, on the decks that `make signoff` on commit 1e57451 wrote, with the sign-off run's ngspice settings, pinned to one core, median of five scratch runs. "Before" is the same testbench on the decks of the CI run of d722f85.
+The CI run of commit 8968cab, whose tb_cmstep walked to each kick's peak point by point, took 1665 s, with `signoff run` at 1057 s (spec 558 s, faults 499 s).
+
+Every testbench runs at all 85 corners on the extracted netlist, so the CPU time of one run is a figure of the testbench. The table gives the CPU seconds of one run at tt_3v30_27, on the decks that `signoff run` wrote in the CI run of commit b670a65, with the sign-off run's ngspice settings, pinned to one core, median of five scratch runs. "Before" is the same testbench on the decks of commit 1e57451.
 
 | Testbench | Before | CPU s of one run |
 |---|---|---|
-| dc | 1.23 | 1.04 |
-| diffloop | 2.16 | 2.07 |
-| cmloop | 2.18 | 2.32 |
-| step | 1.77 | 1.95 |
+| dc | 1.04 | 1.67 |
+| diffloop | 2.07 | 2.43 |
+| cmloop | 2.32 | 2.05 |
+| step | 1.95 | 2.12 |
+| cmstep | | 4.64 |
 
-cmloop costs more because its transient operating point now runs 8 us in place of 4 us (see the testbenches above). `make relation-check` runs tb_step on the schematic at all 85 corners (about 1 s of CPU each) and two proofs. `make rzsweep` was added after the CI run of 498f8ba and is not in the times above. It runs tb_rzsweep 20 times (about 2.5 s of CPU each) and four plans of given sizes (about 12 s wall each), and took 43 and 46 s on 2 cores in two scratch runs on commit 82b4349.
+The decks of dc, diffloop, cmloop and step did not change between the two, so their differences show how much one deck varies between runs on this machine (up to 60 %). tb_cmstep costs about twice as much as tb_step because its transient runs 6 us in 4 ns steps, which the decay of each kick (20 to 50 ns) needs. With a maximum step of 10 ns the run cost 2.7 s in a scratch run at tt, but the time constants read 3 to 8 % off a run in 1 ns steps, and with 40 ns the decay of the first edge could not be timed. `make relation-check` runs tb_step on the schematic at all 85 corners (about 1 s of CPU each) and two proofs. `make rzsweep` runs tb_rzsweep 20 times (about 2.5 s of CPU each) and four plans of given sizes (about 12 s wall each).
 
-The whole table is projected from these figures as follows. The six testbenches not built are taken at the cost of the nearest built one: cmstep and startup at about 2 s like step, noise and rejection at 2.1 s like diffloop, swing at 2 s, and offset as 30 samples of dc at typical. The nine that run at every corner then cost about 17.6 s of CPU a corner, 1,500 s over 85 corners, and offset adds 31 s, so the spec check would take about 770 s on 2 cores. The two faults built took 209 s; the four faults of the statement of work would take about 420 s, because cmfb_inverted simulates cm_step and outputs_shorted needs only LVS. With the 540 s of the other steps (the unit tests take most of it), the whole CI run would take about 1,730 s, 29 minutes: inside the 45-minute budget. The time of one deck varies by up to 60 % between runs on this machine.
+The whole table is projected from these figures as follows. The four testbenches not built are taken at the cost of the nearest built one: startup (30 us) at about 5 s like cmstep, noise and rejection at 2.4 s like diffloop, and swing at 2.1 s like step, with offset as 30 samples of dc at typical. The nine that run at every corner then cost about 25 s of CPU a corner, 2,100 s over 85 corners, and offset adds 50 s, so the spec check would take about 1,080 s on 2 cores. The three faults built took 504 s, and the fourth, outputs_shorted, needs only LVS. With the 594 s of the other steps (the unit tests take most of it), the whole CI run would take about 2,200 s, 37 minutes, before the mismatch samples that the start-up issue adds: inside the 45-minute budget.
 
 `make plan` misses its target of 5 s, because loading the ten tables and searching about 490 candidates take most of its time (listed as the miss plan-11.1). `make char`, `make plan`, `make signoff`, `make layout-check`, `make relation-check` and `make rzsweep` print their wall time and exit status on their last line, so every CI log records them.
 

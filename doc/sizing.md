@@ -152,7 +152,7 @@ The plan aimed at 15 % over every limit at the worst corner and predicted 16.1 %
 
 Rz sets the zero of the Miller compensation, and the plan holds it at 1.7/gm2 or more at every corner (DR4). `make rzsweep` measures what Rz does to the phase margin and GBW of the extracted block. It runs tb_rzsweep, which is tb_diffloop with the length of XRZA and XRZB as the parameter `rz_length`, on a copy of the extracted netlist of the last sign-off run in which the two Rz lines take that parameter. gm2 is the plan's `gm2_us` at the corner, and Rz steps from 0.5 to 2 times 1/gm2 in nine points evenly spaced on a log scale, with the planned Rz (L = 10.5 um) as a tenth point. The length of each point is taken from a small ngspice deck of res_high_po_1p41 alone on the corner's models and temperature, and the Rz in the tables is that deck's value at the length, so it is the kit's value at the corner. Every point is one ngspice run on the corner's models, temperature and supply, as signoff builds them. The sweep runs at tt_3v30_27 and at ss_2v97_125_rclow, where the sign-off run found the least phase margin (63.20 deg).
 
-The figures below come from `make rzsweep` on commit 82b4349 after `make plan` on the same commit, on the extracted netlist and values of the sign-off run of commit 1e57451, whose schematic and layout commit 82b4349 keeps. The plot is a generated file, drawn by `nunsize rzsweep` (`lib/nunsize/rzsweep.tcl`) in that run and copied from `build/rzsweep/rzsweep.png`. Each open circle is the planned Rz.
+The figures below come from `make rzsweep` on commit 82b4349 after `make plan` on the same commit, on the extracted netlist and values of the sign-off run of commit 1e57451, whose schematic and layout commit 82b4349 keeps. The plot is a generated file, drawn by `nunsize rzsweep` (`lib/nunsize/rzsweep.tcl`) in that run and copied from `build/rzsweep/rzsweep.png`. Each open circle is the planned Rz. `make rzsweep` in the CI run of commit 8968cab, on that run's own sign-off, gave the same tables and comparisons to the printed digits.
 
 ![Phase margin and GBW against Rz gm2](rzsweep.png)
 
