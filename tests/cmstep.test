@@ -50,14 +50,6 @@ proc failing_case {folder case values} {
     list $values {*}[failing_run [ngspice_run [case_deck $folder $case $values]]]
 }
 
-# Return a number of the bench's .param lines, in seconds or volts
-proc deck_value {deck name} {
-    if {![regexp -line "^\\.param .*\\m$name=(\[0-9.\]+)(n|u)?\\M" [read_text $deck] -> number unit]} {
-        error "[file tail $deck]: no .param $name"
-    }
-    return [expr {$number * [dict get {n 1e-9 u 1e-6 "" 1} $unit]}]
-}
-
 # Make a deck write the output common mode and a drive to waves.txt after the run
 proc with_waves {deck} {
     set text [read_text $deck]
@@ -91,20 +83,6 @@ proc read_waves {path} {
         error "[file tail $path]: only [llength $times] points"
     }
     return [dict create time $times vocm $vocm drive $drive]
-}
-
-# Interpolate a wave at a time
-proc value_at {times values time} {
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        set t1 [lindex $times $i]
-        if {$t1 >= $time - 1e-15} {
-            set t0 [lindex $times $i-1]
-            set v0 [lindex $values $i-1]
-            set v1 [lindex $values $i]
-            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-    }
-    error "time $time is past the end of the run"
 }
 
 # Return the times and values of a wave from start to stop, both ends interpolated
@@ -219,8 +197,8 @@ proc measured_run {deck} {
     global figureNames
     set waves [with_waves $deck]
     set figures [passing_figures [ngspice_run $deck] $figureNames]
-    set measured [edge_figures [read_waves $waves] [deck_value $deck delay] [deck_value $deck window] \
-        [deck_value $deck settle]]
+    set measured [edge_figures [read_waves $waves] [deck_time $deck delay] [deck_time $deck window] \
+        [deck_time $deck settle]]
     return [list $figures $measured]
 }
 
@@ -251,7 +229,7 @@ proc tau_misses {figures loopTau} {
 
 # Return the start of an edge's error window in a deck, in seconds
 proc error_start {deck edge} {
-    expr {[deck_value $deck delay] + ($edge - 1) * [deck_value $deck window] + [deck_value $deck settle]}
+    expr {[deck_time $deck delay] + ($edge - 1) * [deck_time $deck window] + [deck_time $deck settle]}
 }
 
 test cmstep-1.1 {a missing built file fails and names the step that makes it} -setup {
@@ -417,8 +395,7 @@ test cmstep-4.1 {the error counts a bump from 2 ns after the settling time and n
 test cmstep-4.2 {the error counts a bump that ends 2 ns before the window's end and not one that starts 2 ns after it} -setup {
     set folder [run_folder window_end]
 } -body {
-    set stop [error_start $bench 2]
-    set stop [expr {$stop - [deck_value $bench settle]}]
+    set stop [expr {[deck_time $bench delay] + [deck_time $bench window]}]
     set results {}
     foreach {name at} [list inside [expr {$stop - 24e-9}] outside [expr {$stop + 2e-9}]] {
         set figures [passing_case $folder cmstep_bumps.patch \

@@ -64,14 +64,6 @@ proc with_waves {deck} {
     return [file join [file dirname $deck] waves.txt]
 }
 
-# Return a number of the bench's .param lines, in seconds
-proc deck_time {deck name} {
-    if {![regexp -line "^\\.param .*\\m$name=(\[0-9.\]+)(n|u)?\\M" [read_text $deck] -> number unit]} {
-        error "[file tail $deck]: no .param $name"
-    }
-    return [expr {$number * [dict get {n 1e-9 u 1e-6 "" 1} $unit]}]
-}
-
 # Read a wrdata file of outp and outn
 proc read_waves {path} {
     set times {}
@@ -93,20 +85,6 @@ proc read_waves {path} {
         error "[file tail $path]: only [llength $times] points"
     }
     return [dict create time $times outp $outp outn $outn]
-}
-
-# Interpolate a wave at a time, allowing for the rounding of sums of times
-proc value_at {times values time} {
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        set t1 [lindex $times $i]
-        if {$t1 >= $time - 1e-15} {
-            set t0 [lindex $times $i-1]
-            set v0 [lindex $values $i-1]
-            set v1 [lindex $values $i]
-            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-    }
-    error "time $time is past the end of the run"
 }
 
 # Return the first time after start at which a wave crosses a level in the
