@@ -11,7 +11,7 @@ XSCHEM_TCL := set undo_type memory
 
 NETLIST := build/netlist/fdota.spice
 BENCHES := build/benches/tb_dc.spice build/benches/tb_diffloop.spice build/benches/tb_cmloop.spice \
-	build/benches/tb_step.spice build/benches/tb_cmstep.spice
+	build/benches/tb_step.spice build/benches/tb_cmstep.spice build/benches/tb_startup.spice
 # Testbenches of studies, which sign-off does not run
 STUDIES := build/benches/tb_rzsweep.spice
 GDS := build/layout/fdota.gds
