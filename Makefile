@@ -48,7 +48,7 @@ endef
 
 # Every target that shares its name with a folder must stay phony.
 .PHONY: all flow setup netlist layout char plots model-load plan emit emit-check signoff layout-check relation-check \
-	rzsweep unit test flow-test clean
+	rzsweep no-startup unit test flow-test clean
 
 # The whole flow from a fresh clone, with the sign-off verdict last
 all:
@@ -174,6 +174,40 @@ rzsweep: $(NETLIST) $(STUDIES)
 	@start=$$(date +%s); status=0; \
 	bin/nunsize rzsweep -corners tt_3v30_27 -worst pm || status=$$?; \
 	echo "make rzsweep: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
+	exit $$status
+
+# Run tb_startup at every corner on fdota without its start-up devices (the
+# fault no_startup), on the schematic and on the extraction of its own layout,
+# in a patched copy of the working tree, and print each corner's figures. A
+# corner is all off when its output common mode ends over 1 V below vcm.
+NO_STARTUP := build/no-startup
+no-startup:
+	@start=$$(date +%s); status=0; rm -rf $(NO_STARTUP); mkdir -p $(NO_STARTUP)/project; \
+	corners=$$(python3 -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("signoff/fdota.limits.toml", "rb"))["corner"]))'); \
+	rsync -a --exclude=/build --exclude=/.git ./ $(NO_STARTUP)/project/ && cd $(NO_STARTUP)/project && \
+	patch -p1 --fuzz=0 --silent < tests/faults/no_startup.patch && \
+	$(MAKE) --no-print-directory netlist layout > ../build.log 2>&1 || { tail -5 ../build.log; status=1; }; \
+	for netlist in schematic extracted; do \
+		[ $$status -eq 0 ] || break; \
+		option=$$([ $$netlist = schematic ] && echo --schematic); \
+		signoff sim signoff/fdota.toml startup $$option -j $$(nproc) --out ../$$netlist --corner "$$corners" \
+			> ../$$netlist.log 2>&1 || true; \
+		for corner in $$(echo $$corners | tr , ' '); do \
+			line=$$(awk -v corner=$$corner -v netlist=$$netlist '$$2 == "=" { value[$$1] = $$3 } \
+				END { if (!("error_mv" in value) || !("cm_error_mv" in value) || !("idd_ua" in value)) exit 1; \
+					state = value["cm_error_mv"] < -1000 ? "all off" : value["error_mv"] <= 20 ? "working" : "neither"; \
+					printf "no-startup: %-20s %-10s error_mv %8.2f  cm_error_mv %9.2f  idd_ua %7.2f  %s\n", \
+						corner, netlist, value["error_mv"], value["cm_error_mv"], value["idd_ua"], state }' \
+				../$$netlist/spec/startup/$$corner/run.log 2> /dev/null) && [ -n "$$line" ] || \
+				{ line="no-startup: $$corner $$netlist: no figures"; status=1; }; \
+			echo "$$line" | tee -a ../corners.txt; \
+		done; \
+	done; \
+	for netlist in schematic extracted; do \
+		[ $$status -eq 0 ] || break; \
+		echo "no-startup: all off at $$(grep -c " $$netlist .*all off$$" ../corners.txt) of $$(grep -c " $$netlist " ../corners.txt) corners on the $$netlist netlist"; \
+	done; \
+	echo "make no-startup: $$(( $$(date +%s) - start )) s wall, exit $$status, $$(nproc) cores"; \
 	exit $$status
 
 unit: netlist char
