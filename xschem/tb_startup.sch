@@ -84,7 +84,7 @@ tran 50n $&stop
 let still = 1
 let still = vecmax(abs(v(vdd))) + vecmax(abs(v(vcm))) + vecmax(abs(v(outp))) + vecmax(abs(v(outn))) lt 1m
 if still
-  echo Error: the run never leaves zero: vdd, vcm, outp and outn stay within 1 mV of 0 V
+  echo Error: the run never leaves zero: no source or output moves 1 mV from 0 V
   quit 1
 end
 
@@ -96,7 +96,7 @@ let late = 1
 let late = abs(vdd_at_ramp / vdd_final - 1) gt 1m or abs(2 * vcm_at_ramp / vdd_final - 1) gt 1m or abs(iref_at_ramp / iref_final - 1) gt 1m
 if late
   let iref_ua = iref_at_ramp * 1e6
-  echo Error: the sources had not reached their final values at the end of the ramp: vdd $&vdd_at_ramp V, vcm $&vcm_at_ramp V, iref $&iref_ua uA
+  echo Error: the sources had not reached their final values at the end of the ramp: vdd $&vdd_at_ramp V vcm $&vcm_at_ramp V iref $&iref_ua uA
   quit 1
 end
 
@@ -111,7 +111,7 @@ meas tran low_n min v(outn) from=$&from to=$&stop
 let outside = 1
 let outside = high_p gt vdd_final + 10m or high_n gt vdd_final + 10m or low_p lt -10m or low_n lt -10m
 if outside
-  echo Error: outputs outside the rails: outp $&low_p to $&high_p V, outn $&low_n to $&high_n V, vdd $&vdd_final V
+  echo Error: outputs outside the rails: outp $&low_p to $&high_p V outn $&low_n to $&high_n V vdd $&vdd_final V
   quit 1
 end
 
@@ -139,7 +139,7 @@ let points = length(time)
 let index = vector(points)
 let last = vecmax(away * index)
 if away[points - 1] gt 0
-  echo Note: no settling time, because the output common mode ends more than 20 mV from vcm
+  echo Note: no settling time because the output common mode ends more than 20 mV from vcm
 else
   let settle_us = 0
   if last gt 0 or away[0] gt 0
