@@ -167,7 +167,7 @@ test emit-1.1 {emit of the hand sizes leaves every schematic as it was, and -che
     list $status [expr {$before eq $after}] $checkStatus \
         [regexp -line {^emit: \S+/fdota.sch holds the planned sizes$} $checkOutput] \
         [llength $benchNames] [lsort -unique $held]
-} -result {0 1 0 1 6 1}
+} -result {0 1 0 1 7 1}
 
 test emit-1.2 {emit rewrites exactly the changed sizes and testbench value; -check fails before and passes after} -body {
     set folder [copies changed]
@@ -192,7 +192,7 @@ test emit-1.2 {emit rewrites exactly the changed sizes and testbench value; -che
         [regexp -line {^emit: wrote \S+/fdota.sch \(42 devices, 2 sizes changed\)$} $output] \
         [regexp -all -line {^emit: wrote \S+/tb_\w+.sch \(2 testbench values, 1 changed\)$} $output] \
         $words $lastStatus
-} -result {1 {1 1 6} 1 0 1 6 {{fdota.sch W=40 W=96} {fdota.sch L=27 L=30.5} {tb_cmloop.sch cload=2p cload=2.5p} {tb_cmstep.sch cload=2p cload=2.5p} {tb_dc.sch cload=2p cload=2.5p} {tb_diffloop.sch cload=2p cload=2.5p} {tb_rzsweep.sch cload=2p cload=2.5p} {tb_step.sch cload=2p cload=2.5p}} 0}
+} -result {1 {1 1 7} 1 0 1 7 {{fdota.sch W=40 W=96} {fdota.sch L=27 L=30.5} {tb_cmloop.sch cload=2p cload=2.5p} {tb_cmstep.sch cload=2p cload=2.5p} {tb_dc.sch cload=2p cload=2.5p} {tb_diffloop.sch cload=2p cload=2.5p} {tb_rzsweep.sch cload=2p cload=2.5p} {tb_startup.sch cload=2p cload=2.5p} {tb_step.sch cload=2p cload=2.5p}} 0}
 
 test emit-1.3 {a size of 10.0 agrees with W=10 in the schematic} -body {
     set folder [copies numeric]
@@ -365,8 +365,8 @@ proc netlist {folder bench out} {
 }
 
 # Return the values that a deck's load capacitors (on outp or outn) and
-# reference source (into ibias) take, each parameter looked up in the deck's
-# .param lines at the top level
+# reference source (into ibias, its dc value or the last value of its ramp)
+# take, each parameter looked up in the deck's .param lines at the top level
 proc deck_values {deck} {
     set parameters [dict create]
     set elements {}
@@ -393,7 +393,8 @@ proc deck_values {deck} {
         } elseif {[regexp -nocase {^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name first second value]
                 && ($first in {outp outn} || $second in {outp outn})} {
             lappend elements $name $value
-        } elseif {[regexp -nocase {^(i\S*)\s+\S+\s+ibias\s+dc\s+(\S+)} $line -> name value]} {
+        } elseif {[regexp -nocase {^(i\S*)\s+\S+\s+ibias\s+dc\s+(\S+)} $line -> name value]
+                || [regexp -nocase {^(i\S*)\s+\S+\s+ibias\s+pwl\(.*\s(\S+)\)} $line -> name value]} {
             lappend elements $name $value
         }
     }
@@ -435,7 +436,7 @@ test emit-4.1 {a plan for another load reaches every testbench, one added later 
     }
     lassign [emit $folder $plan -check] checkStatus
     list $status $checkStatus $results
-} -result {0 0 {tb_added 1 {C1 5p C2 5p iref 12u} tb_cmloop 1 {C1 5p C2 5p iref 12u} tb_cmstep 1 {C1 5p C2 5p iref 12u} tb_dc 1 {C1 5p C2 5p iref 12u} tb_diffloop 1 {C1 5p C2 5p iref 12u} tb_rzsweep 1 {C1 5p C2 5p iref 12u} tb_step 1 {C1 5p C2 5p iref 12u}}}
+} -result {0 0 {tb_added 1 {C1 5p C2 5p iref 12u} tb_cmloop 1 {C1 5p C2 5p iref 12u} tb_cmstep 1 {C1 5p C2 5p iref 12u} tb_dc 1 {C1 5p C2 5p iref 12u} tb_diffloop 1 {C1 5p C2 5p iref 12u} tb_rzsweep 1 {C1 5p C2 5p iref 12u} tb_startup 1 {C1 5p C2 5p iref 12u} tb_step 1 {C1 5p C2 5p iref 12u}}}
 
 test emit-4.2 {a size and a testbench value changed by hand are named with -check and when emit sets them back} -body {
     set folder [copies hand_changed]

@@ -73,14 +73,15 @@ proc flow_folder {name} {
     set old [expr {[clock seconds] - 100}]
     set new [expr {[clock seconds] - 50}]
     foreach source {xschem/fdota.sch xschem/fdota.sym xschem/xschemrc xschem/tb_dc.sch xschem/tb_diffloop.sch
-            xschem/tb_cmloop.sch xschem/tb_step.sch xschem/tb_cmstep.sch xschem/tb_rzsweep.sch layout/fdota.tcl layout/extraction.tcl} {
+            xschem/tb_cmloop.sch xschem/tb_step.sch xschem/tb_cmstep.sch xschem/tb_startup.sch xschem/tb_rzsweep.sch layout/fdota.tcl
+            layout/extraction.tcl} {
         set path [file join $folder $source]
         write_text $path [expr {$source eq "layout/extraction.tcl" ? $extractionStandIn : ""}]
         file mtime $path $old
     }
     foreach built {build/netlist/fdota.spice build/benches/tb_dc.spice build/benches/tb_diffloop.spice
-            build/benches/tb_cmloop.spice build/benches/tb_step.spice build/benches/tb_cmstep.spice build/benches/tb_rzsweep.spice
-            build/layout/fdota.gds} {
+            build/benches/tb_cmloop.spice build/benches/tb_step.spice build/benches/tb_cmstep.spice build/benches/tb_startup.spice
+            build/benches/tb_rzsweep.spice build/layout/fdota.gds} {
         set path [write_text [file join $folder $built] "stand-in\n"]
         file mtime $path $new
     }
