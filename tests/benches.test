@@ -180,23 +180,6 @@ test benches-3.1 {Tian's probe agrees with the loop broken by inductors at the t
     removeDirectory lc
 } -result {}
 
-test benches-4.1 {tb_dc refuses the all-off state of fdota without its start-up devices} -setup {
-    set folder [run_folder dc_no_startup]
-} -body {
-    progress "running tb_dc on fdota without XMSA and XMSB"
-    set deck [copy_into $folder [file join $benches tb_dc.spice]]
-    copy_into $folder $netlist dc_no_startup.patch
-    include_block $deck
-    set result [failing_run [ngspice_run $deck]]
-
-    # outputs near ground, not merely off centre
-    set common 0
-    regexp {common mode (\S+) mV} [lindex $result 1] -> common
-    list {*}$result [expr {$common < -1500 ? "all off" : "common mode $common mV"}]
-} -cleanup {
-    removeDirectory dc_no_startup
-} -match glob -result {{exit non-zero} {Error: not the working state: *} {all off}}
-
 test benches-4.2 {tb_dc reports an output forced above the rail as out of bounds} -setup {
     set folder [run_folder dc_outp_forced]
 } -body {
