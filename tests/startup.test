@@ -50,19 +50,20 @@ proc failing_case {folder case values} {
     list $values {*}[failing_run [ngspice_run [case_deck $folder $case $values]]]
 }
 
-# Make a deck write the output common mode and the supply current to waves.txt
+# Make a deck write the outputs, vcm and the supply current to waves.txt
 proc with_waves {deck} {
     set text [read_text $deck]
     set pattern {^print error_mv .*$}
     if {[regexp -all -line $pattern $text] != 1} {
         error "[file tail $deck]: no single line that prints error_mv"
     }
-    regsub -line $pattern $text "&\nwrdata waves.txt vocm i(vsup)" text
+    regsub -line $pattern $text "&\nwrdata waves.txt v(outp) v(outn) v(vcm) i(vsup)" text
     write_text $deck $text
     return [file join [file dirname $deck] waves.txt]
 }
 
-# Read a wrdata file of the output common mode and the supply current
+# Read a wrdata file of the outputs, vcm and the supply current, and return
+# the output common mode less vcm and the supply current
 proc read_waves {path} {
     set times {}
     set vocm {}
@@ -72,13 +73,18 @@ proc read_waves {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4 || ![string is double -strict [lindex $words 1]]
-                || ![string is double -strict [lindex $words 3]]} {
+        if {[llength $words] != 8} {
             error "[file tail $path]: garbled line: $line"
         }
-        lappend times [lindex $words 0]
-        lappend vocm [lindex $words 1]
-        lappend supply [lindex $words 3]
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                error "[file tail $path]: garbled line: $line"
+            }
+        }
+        lassign $words time outp - outn - reference - current
+        lappend times $time
+        lappend vocm [expr {($outp + $outn) / 2 - $reference}]
+        lappend supply $current
     }
     if {[llength $times] < 100} {
         error "[file tail $path]: only [llength $times] points"
@@ -193,7 +199,8 @@ test startup-1.4 {the test's own wave reader fails a garbled or short file} -set
     set results {}
     set lines {}
     for {set index 0} {$index < 200} {incr index} {
-        lappend lines [format "%g %g %g %g" [expr {$index * 1e-7}] 0.001 [expr {$index * 1e-7}] -0.00027]
+        set time [expr {$index * 1e-7}]
+        lappend lines [format "%g %g %g %g %g %g %g %g" $time 1.66 $time 1.64 $time 1.65 $time -0.00027]
     }
     set good [join $lines \n]
     foreach {name text} [list short [join [lrange [split $good \n] 0 10] \n] \
