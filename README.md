@@ -132,9 +132,9 @@ Write the netlists from the schematics with
 
     make netlist
 
-This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice`, `tb_diffloop.spice`, `tb_cmloop.spice`, `tb_step.spice` and `tb_cmstep.spice`, and the deck of the Rz sweep, `tb_rzsweep.spice`, which is a study and no bench of the sign-off. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
+This runs xschem only. It writes the block netlist `build/netlist/fdota.spice` and the testbench decks `build/benches/tb_dc.spice`, `tb_diffloop.spice`, `tb_cmloop.spice`, `tb_step.spice`, `tb_cmstep.spice` and `tb_startup.spice`, and the deck of the Rz sweep, `tb_rzsweep.spice`, which is a study and no bench of the sign-off. The layout and every testbench take their device sizes from the schematic `xschem/fdota.sch`, whose sizes come from `nunsize emit`.
 
-Every testbench of fdota (each `xschem/tb_*.sch` that places `fdota.sym`) takes its load and reference current from the plan. The load capacitors take `{cload}` and the reference source `dc {iref}`, and a code block named PLAN holds `.param cload=2p iref=10u`, which `nunsize emit` writes from the `testbench` lines of `build/plan/fdota.sizes`. A new testbench needs the same block, or emit fails and names it. You change the load and the reference current in the spec (`load`, `ibias`), never in a testbench.
+Every testbench of fdota (each `xschem/tb_*.sch` that places `fdota.sym`) takes its load and reference current from the plan. The load capacitors take `{cload}` and the reference source `dc {iref}` (tb_startup ramps it up to `{iref}`), and a code block named PLAN holds `.param cload=2p iref=10u`, which `nunsize emit` writes from the `testbench` lines of `build/plan/fdota.sizes`. A new testbench needs the same block, or emit fails and names it. You change the load and the reference current in the spec (`load`, `ibias`), never in a testbench.
 
 Draw the layout with
 
@@ -155,18 +155,39 @@ This builds whatever is out of date and runs `signoff run signoff/fdota.toml`, w
 | cmloop | input common mode held at vcm by ideal sources that feed back only the differential part, CMFB loop broken by Tian's probe between `cmsense` and `cmin` | `gain_db`, `ugf_mhz`, `pm_deg` (cmfb_pm) |
 | step | gain -1 with 30 kohm resistors, drives centred on vcm, a 2 V differential step up and then down | `slew_vus` (slew), `slew_rise_vus`, `slew_fall_vus`, `settle_rise_ns`, `settle_fall_ns` |
 | cmstep | the gain -1 circuit of step with both drives on vcm, which step together by 200 mV up, back, down and back, 1.5 us apart | `error_mv` (cm_step), and for each edge N its `errorN_mv`, the kick `kickN_mv` and the kick's decay time constant `tauN_ns` |
+| startup | outputs fed back to the inputs as in dc, with vdd, vcm and the reference current ramped up from zero over 10 us and a 30 us run from the all-zero operating point | `error_mv` (startup), and at the end of the run the static error `cm_error_mv`, the outputs' difference `dm_mv`, the supply current `idd_ua` (mean of the last 2 us) and `settle_us`, the time from which the output common mode stays within 20 mV of vcm |
 
-Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow). tb_cmloop runs its transient operating point over 8 us in 100 ns steps: over 4 us it ran for minutes without finishing at some extracted corners of the blocks of commits afd8324 and 6c611f4 in scratch sign-off runs, and over 8 us it did the same for the block of commit 749f256, whose sizes were therefore not kept.
+Each testbench refuses an operating point outside the working state, with a line that starts with `Error:`. Every analysis of fdota but startup starts from ngspice's transient operating point, because no DC method converges on the block (its start-up branch removes the all-off solution that gmin and source stepping follow). tb_cmloop runs its transient operating point over 8 us in 100 ns steps: over 4 us it ran for minutes without finishing at some extracted corners of the blocks of commits afd8324 and 6c611f4 in scratch sign-off runs, and over 8 us it did the same for the block of commit 749f256, whose sizes were therefore not kept.
 
 tb_cmstep refuses only outputs outside the rails or more than 300 mV apart. An output common mode far from vcm is its figure, and is reported, not refused, because signoff counts a refused run as no value. With the 300 mV refusal of the other testbenches every run of the fault cmfb_inverted was refused (85 of 85 in a scratch `signoff run --only faults` on commit 2fdfa51 with tb_cmstep added), and the fault went uncaught. Each edge also prints the kick of the output common mode at its step and the time constant of the kick's decay to 1/e of its distance from the final level. A CMFB loop that behaves like a single pole sets that time constant near 1/(2 pi UGF) of tb_cmloop, which the unit test cmstep-3.2 holds within 0.75 to 1.33 at the typical corner on the schematic. In the CI run of commit b670a65 the ratio to tb_cmloop's figure at the same corner lay between 0.91 and 1.25 at every edge of all 85 corners on the extracted netlist, and every kick had the sense of its drive step. An edge whose kick does not decay prints a line that starts with `Note:` in place of its time constant.
+
+tb_startup starts from the operating point with every source at zero, which is the all-zero solution, and takes no `.ic`, `.nodeset`, `optran` or `uic`, so the block must power itself up. Its `error_mv` is the largest distance of the output common mode from vcm between 28 and 30 us. It refuses a run in which no source or output moves 1 mV from 0 V, a vdd, vcm or reference current that lies more than 0.1 % from its final value at 10 us, and an output more than 10 mV outside the rails between 28 and 30 us. An all-off block, with both outputs near 0 V, is not refused. It reports about vdd/2 of error, so the fault no_startup below is caught. A run whose output common mode ends more than 20 mV from vcm prints a line that starts with `Note:` in place of `settle_us`.
+
+The transient of tb_startup runs in steps of at most 50 ns. The step was chosen from scratch runs of the deck and extracted netlist that `signoff sim signoff/fdota.toml startup` wrote on commit a831c5b, with only the step of the `tran` line changed, one run each, pinned to one core, with the benches' `.spiceinit`. The six corners were tt_3v30_27, ss_2v97_m40, ff_3v63_125, fs_2v97_125_rchigh, fs_2v97_m40_rchigh and sf_3v63_m40_rclow, and the figures are compared with the run in 5 ns steps at the same corner. CPU s are user seconds. The sign-off run uses a `.spiceinit` of its own, and with it a run at tt cost 2.22 s (see CI time).
+
+| Maximum step | CPU s at tt | CPU s, six corners | error_mv, largest difference | settle_us, largest difference |
+|---|---|---|---|---|
+| 5 ns | 10.87 | 9.9 to 15.9 | | |
+| 20 ns | 3.30 | 3.3 to 4.6 | 0.0000001 mV | 0.020 us |
+| 50 ns | 1.63 | 1.6 to 2.3 | 0.000001 mV | 0.009 us |
+| 100 ns | 1.56 | 1.3 to 1.9 | 0.0002 mV | 0.100 us |
+
+The block without its start-up devices gave the same figures in 5, 50, 100 and 200 ns steps at tt_3v30_27, ss_2v97_m40, ff_3v63_125, fs_2v97_125_rchigh and sf_3v63_m40_rclow, all off at each, so the step does not decide whether the block starts.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | cc_halved | `tests/faults/cc_halved.patch`, CCA and CCB at 28 x 14 um in place of 28 x 28 um | pm (the slew row cannot catch it, because a smaller Cc slews faster) |
 | m2_width_third | `tests/faults/m2_width_third.patch`, M11A and M11B at a third of their width | pm |
 | cmfb_inverted | `tests/faults/cmfb_inverted.patch`, the inputs of the CMFB amplifier swapped (ME1A on vcm, ME1B on cmin) | cm_step |
+| no_startup | `tests/faults/no_startup.patch`, MSA and MSB removed from the schematic and from the layout's floorplan | startup |
 
-Each fault's build remakes the netlist and the layout (`make netlist layout`), so the row is measured on the faulted block's own extraction.
+Each fault's build remakes the netlist and the layout (`make netlist layout`), so the row is measured on the faulted block's own extraction. A scratch `signoff run signoff/fdota.toml --only faults` on commit a831c5b caught no_startup by the startup row at all 85 corners (1483.8 to 1814.3 mV).
+
+You run tb_startup on the block without its start-up devices at every corner with
+
+    make no-startup
+
+This copies your working tree to `build/no-startup/project`, applies `tests/faults/no_startup.patch`, runs `make netlist layout` there and then `signoff sim` of tb_startup at all 85 corners, on the schematic and on the extraction of the faulted layout. It prints `error_mv`, `cm_error_mv` and `idd_ua` for each corner and netlist, marks a corner `all off` when its output common mode ends more than 1 V below vcm, and fails when a figure is missing. It took 91 s wall on 2 cores on commit a831c5b. The results are in Sizing of fdota (section Start-up).
 
 The last line of the output is the verdict. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` exits with status 0 but only says that everything that failed is on the list of open items.
 
@@ -226,8 +247,11 @@ Every testbench runs at all 85 corners on the extracted netlist, so the CPU time
 | cmloop | 2.32 | 2.05 |
 | step | 1.95 | 2.12 |
 | cmstep | | 4.64 |
+| startup | | 2.22 |
 
 The decks of dc, diffloop, cmloop and step did not change between the two, so their differences show how much one deck varies between runs on this machine (up to 60 %). tb_cmstep costs about twice as much as tb_step because its transient runs 6 us in 4 ns steps, which the decay of each kick (20 to 50 ns) needs. With a maximum step of 10 ns the run cost 2.7 s in a scratch run at tt, but the time constants read 3 to 8 % off a run in 1 ns steps, and with 40 ns the decay of the first edge could not be timed. `make relation-check` runs tb_step on the schematic at all 85 corners (about 1 s of CPU each) and two proofs. `make rzsweep` runs tb_rzsweep 20 times (about 2.5 s of CPU each) and four plans of given sizes (about 12 s wall each).
+
+tb_startup was timed in the same way, in user and system seconds with the `.spiceinit` that signoff writes, on the deck and extracted netlist that `signoff sim signoff/fdota.toml startup` wrote on commit a831c5b. tb_cmstep, timed beside it on that commit, gave 4.00 s. tb_startup costs about half of tb_cmstep because its 30 us run takes steps of up to 50 ns.
 
 The whole table is projected from these figures as follows. The four testbenches not built are taken at the cost of the nearest built one: startup (30 us) at about 5 s like cmstep, noise and rejection at 2.4 s like diffloop, and swing at 2.1 s like step, with offset as 30 samples of dc at typical. The nine that run at every corner then cost about 25 s of CPU a corner, 2,100 s over 85 corners, and offset adds 50 s, so the spec check would take about 1,080 s on 2 cores. The three faults built took 504 s, and the fourth, outputs_shorted, needs only LVS. With the 594 s of the other steps (the unit tests take most of it), the whole CI run would take about 2,200 s, 37 minutes, before the mismatch samples that the start-up issue adds: inside the 45-minute budget.
 

@@ -201,6 +201,21 @@ The phase margin rises steadily with Rz over the whole range, by about 32 deg at
 
 The planned point is the circuit of tb_diffloop, and it is held against tb_diffloop's figures in the values of the sign-off run, within 0.1 deg and 0.5 %. Both corners agree to the printed digits (75.812 deg and 41.988 MHz at tt_3v30_27, 63.200 deg and 30.819 MHz at ss_2v97_125_rclow).
 
+## Start-up
+
+With its outputs fed back to its inputs, fdota has a second stable state besides the working one (DR2). The pair is off, the first-stage outputs sit at vdd, M9A/B are off and M11A/B hold both outputs at 0 V. The CMFB can only take current out of the first-stage load, so it cannot leave that state. The start-up branch leaves it. When the sensed common mode lies far below vcm, ME1B carries the whole of ME0's current, more than its load MX can supply, so `ve2` falls and MSA and MSB pull the outputs up. In normal operation ME1B carries about half of ME0, less than MX, so `ve2` sits near vdd and MSA/B are off.
+
+tb_startup ramps vdd, vcm and the reference current up from zero over 10 us and reads the output common mode between 28 and 30 us of a 30 us run that starts from the all-zero solution. The fault no_startup (`tests/faults/no_startup.patch`) removes MSA and MSB from the schematic and from the layout's floorplan. `make no-startup` builds that fault in a copy of your working tree and runs tb_startup on it at all 85 corners, on the schematic and on the extraction of the faulted layout. The figures below come from `make no-startup` on commit a831c5b, pinned to 2 cores, and from `signoff sim signoff/fdota.toml startup` on the complete block of the same commit at all 85 corners, with and without `--schematic`. The sizes are those that commit a831c5b keeps from commit 0e56b5a.
+
+| Block | Netlist | Corners all off | error_mv | idd_ua |
+|---|---|---|---|---|
+| without MSA and MSB | schematic | 85 of 85 | 1483.86 to 1814.41 | 45.08 to 48.88 |
+| without MSA and MSB | extracted | 85 of 85 | 1483.77 to 1814.31 | 45.11 to 48.89 |
+| complete | schematic | none | 0.063 to 11.01 (sf_3v63_125_rchigh) | 264.96 to 279.35 |
+| complete | extracted | none | 0.012 to 7.83 (fs_2v97_125_rchigh) | 269.10 to 275.26 |
+
+Without MSA and MSB the block ends all off at every corner on both netlists. Each output common mode ends within 2 mV of 0 V, so the error is vdd/2 less at most 2 mV, and the block draws only its bias branches. The complete block comes up at every corner, and its output common mode stays within 20 mV of vcm from 6.06 to 8.53 us on the extracted netlist (`settle_us`), before the ramp ends. By 28 us the output common mode is flat, so the figure is the static output common-mode error. `signoff sim signoff/fdota.toml dc` on the extracted netlist of the same commit gave the same `cm_error_mv` within 0.001 mV at the three corners compared (-2.776 mV at tt_3v30_27, -7.829 mV at fs_2v97_125_rchigh and +0.347 mV at sf_2v97_m40_rclow). The start-up branch is therefore needed at every corner, and the sign-off file holds the fault no_startup to the startup row. A change of the CMFB's sizes moves the start-up threshold I(MX) against ME0, so run `make no-startup` again after it.
+
 ## Two more specifications
 
 `tests/cases/heavy.tcl` (5 pF load, slew at least 5 V/us, GBW at least 10 MHz) and `tests/cases/light.tcl` (1 pF load, GBW at least 40 MHz) are fdota's spec with another load, Cc range and limits file, and fdota's wiring and losses. tests/specs.test plans each, emits it into a scratch copy of the schematics, netlists it and runs dc, diffloop, cmloop and step on the schematic at typical and at the plan's worst corner of each row. In the CI run of commit 498f8ba every row was met at every corner run.
