@@ -29,7 +29,7 @@ Findings
      - Breaks binding rows.
      - A start-up branch leaves the all-off state and carries no current in normal operation. In this design it pulls the outputs up (MSA, MSB) while the CMFB amplifier is fully steered towards vcm, which the current-source load MX of its vcm side detects. No testbench sets ``.ic`` or ``.nodeset``, and the dc and diffloop testbenches fail a run whose output common mode lies more than 300 mV from vcm or whose outputs lie more than 300 mV apart. The specification has a startup row.
      - startup row at 85 corners
-     - open (the branch is placed in the schematic, the startup bench is not built; the 300 mV refusal of the dc and diffloop testbenches is tested just past its limit, on both sides, by the unit tests benches-5.1, 5.2, 5.7 and 5.8)
+     - covered (tb_startup ramps vdd, vcm and the reference current up from zero over 10 us and runs 30 us from the all-zero operating point, with no ``.ic``, ``.nodeset``, ``optran`` or ``uic``, at all 85 corners on the extracted netlist in every sign-off run. In scratch runs on commit a831c5b (the sizes of commit 0e56b5a) the startup row was met at all 85 corners, 7.83 mV at worst at fs_2v97_125_rchigh (``signoff sim``), and without MSA and MSB the block stayed all off at 85 of 85 corners on the schematic and on the extracted netlist (``make no-startup``: 1483.8 to 1814.4 mV from vcm, 45.1 to 48.9 uA of supply); a scratch ``signoff run --only faults`` caught the fault no_startup, which removes them, by the startup row at 85 of 85 corners. tests/startup.test holds the bench's window, ramp-end and rail limits and its all-zero refusal, and startup-6.1 shows the all-off block reported, not refused. The 300 mV refusal of the dc and diffloop testbenches is tested just past its limit, on both sides, by the unit tests benches-5.1, 5.2, 5.7 and 5.8)
    * - DR3
      - If ``nunsize emit`` wrote the sizes on every netlist build, a fault build would restore Cc and the sink width, and cc_halved and m2_width_third would never be planted.
      - Breaks the faults check.
@@ -108,7 +108,7 @@ Findings
      - Breaks cmfb_pm as measured.
      - The cmloop bench holds the input common mode at vcm and feeds back only the differential part with ideal testbench sources. The closed loop of the real circuit is shown stable in the time domain by the cmstep and startup benches.
      - cmloop bench and its unit test, cmstep and startup rows
-     - open (tb_cmloop holds the inputs at vcm with ideal sources that feed back only the differential part and keeps its phase check at 1 Hz. cmloop-4.1 shows that the loop with the outputs fed straight back is refused at -180 deg, and cmloop-3.1 holds the probe against an inductor-broken loop. In the CI run of commit 8968cab the closed loop of the gain -1 circuit settles after every edge of tb_cmstep at all 85 corners on the extracted netlist, each kick decaying with 0.91 to 1.25 times 1/(2 pi UGF) of tb_cmloop at the same corner. The startup bench is not built)
+     - open (tb_cmloop holds the inputs at vcm with ideal sources that feed back only the differential part and keeps its phase check at 1 Hz. cmloop-4.1 shows that the loop with the outputs fed straight back is refused at -180 deg, and cmloop-3.1 holds the probe against an inductor-broken loop. In the CI run of commit 8968cab the closed loop of the gain -1 circuit settles after every edge of tb_cmstep at all 85 corners on the extracted netlist, each kick decaying with 0.91 to 1.25 times 1/(2 pi UGF) of tb_cmloop at the same corner, and in scratch runs on commit a831c5b the closed loop powers up in tb_startup at all 85 corners on the extracted netlist)
    * - DR16
      - vbp follows vdd, so the current of MB2 and of M7 moves with vdd as a common-mode current, and MB6 adds a vdd-dependent current to the tail. The CMFB corrects it only through gm(ME1A). PSRR at 1 kHz is 43 to 47 dB on the schematic.
      - Breaks the psrr stretch row by 23 to 27 dB.
@@ -120,7 +120,7 @@ Findings
      - Breaks cm_step and startup once the tool moves the tail.
      - ``nunsize plan`` sets M7 so that ME1A takes half of ME0 at typical, and checks at every corner that the split keeps 30 % of the CMFB range to both ends (the start-up threshold I(MX) and the whole of ME0). The schematic writer keeps no size table.
      - plan tests, cmstep and startup rows
-     - open (the plan holds the split at every corner and ``xschem/draw_fdota.tcl`` takes its sizes from a sizes file. The cm_step row is met at all 85 corners on the extracted netlist, 11.01 mV at worst at fs_2v97_125_rchigh in the CI run of commit 8968cab. The startup bench is not built)
+     - open (the plan holds the split at every corner and ``xschem/draw_fdota.tcl`` takes its sizes from a sizes file. The cm_step row is met at all 85 corners on the extracted netlist, 11.01 mV at worst at fs_2v97_125_rchigh in the CI run of commit 8968cab, and the startup row, 7.83 mV at worst at fs_2v97_125_rchigh in scratch runs on commit a831c5b)
    * - DR18
      - The thick-oxide nfet mismatch of the kit is 8.2 mV um per device, so a 20 um2 pair gives 2.6 mV of offset sigma, and 30 samples at tt gave 2.74 mV.
      - Breaks the offset_sigma stretch row.
@@ -132,7 +132,7 @@ Findings
      - Erodes binding margins.
      - Trace the static error to the layout and mend it there. The plan carries the extracted wiring capacitance of the first-stage outputs, the outputs, the tail and the nodes that ride on it, the cascode nodes and the CMFB mirror node, with the run named, into its predictions.
      - cmstep and startup rows, plan predictions against sign-off, ``make layout-check``, ``make relation-check`` and tests/extraction.test
-     - open (the spec carries the wiring capacitances and the losses, each naming its run, and Sizing of fdota sets the predictions beside the sign-off figures. The layout is mended as Layout of fdota describes, and ``make layout-check`` holds the wiring's share of the static output common-mode error within 3 mV at all 85 corners. cmfb_pm and slew are measured on the extracted netlist at all 85 corners, and the slew relation with the extracted wiring reads within 5 % of the step testbench there (DR21). The cm_step row, which includes the static error, is met at all 85 corners, 11.01 mV at worst in the CI run of commit 8968cab. The startup bench is not built)
+     - open (the spec carries the wiring capacitances and the losses, each naming its run, and Sizing of fdota sets the predictions beside the sign-off figures. The layout is mended as Layout of fdota describes, and ``make layout-check`` holds the wiring's share of the static output common-mode error within 3 mV at all 85 corners. cmfb_pm and slew are measured on the extracted netlist at all 85 corners, and the slew relation with the extracted wiring reads within 5 % of the step testbench there (DR21). The cm_step row, which includes the static error, is met at all 85 corners, 11.01 mV at worst in the CI run of commit 8968cab, and the startup row, 7.83 mV at worst in scratch runs on commit a831c5b)
    * - DR20
      - Mismatch alone moves the static output common mode past the 20 mV of the cm_step and startup rows: 30 fixed-seed samples of dc on the extracted netlist gave -20.1 to +14.6 mV at tt_3v30_27 and -26.3 to +11.2 mV at fs_2v97_125_rchigh, 4 of 30 past 20 mV. The CMFB corrects an imbalance of the separate mirrors only through gm(ME1A), about 90 uS.
      - Breaks cm_step and startup in about one part in eight.
