@@ -29,13 +29,13 @@ Findings
      - Breaks binding rows.
      - A start-up branch leaves the all-off state and carries no current in normal operation. In this design it pulls the outputs up (MSA, MSB) while the CMFB amplifier is fully steered towards vcm, which the current-source load MX of its vcm side detects. No testbench sets ``.ic`` or ``.nodeset``, and the dc and diffloop testbenches fail a run whose output common mode lies more than 300 mV from vcm or whose outputs lie more than 300 mV apart. The specification has a startup row.
      - startup row at 85 corners
-     - covered (tb_startup ramps vdd, vcm and the reference current up from zero over 10 us and runs 30 us from the all-zero operating point, with no ``.ic``, ``.nodeset``, ``optran`` or ``uic``, at all 85 corners on the extracted netlist in every sign-off run. In scratch runs on commit a831c5b (the sizes of commit 0e56b5a) the startup row was met at all 85 corners, 7.83 mV at worst at fs_2v97_125_rchigh (``signoff sim``), and without MSA and MSB the block stayed all off at 85 of 85 corners on the schematic and on the extracted netlist (``make no-startup``: 1483.8 to 1814.4 mV from vcm, 45.1 to 48.9 uA of supply); a scratch ``signoff run --only faults`` caught the fault no_startup, which removes them, by the startup row at 85 of 85 corners. tests/startup.test holds the bench's window, ramp-end and rail limits and its all-zero refusal, and startup-6.1 shows the all-off block reported, not refused. The 300 mV refusal of the dc and diffloop testbenches is tested just past its limit, on both sides, by the unit tests benches-5.1, 5.2, 5.7 and 5.8)
+     - covered (tb_startup ramps vdd, vcm and the reference current up from zero over 10 us and runs 30 us from the all-zero operating point, with no ``.ic``, ``.nodeset``, ``optran`` or ``uic``, at all 85 corners on the extracted netlist in every sign-off run. In scratch runs on commit a831c5b (the sizes of commit 0e56b5a) the startup row was met at all 85 corners, 7.83 mV at worst at fs_2v97_125_rchigh (``signoff sim``), and without MSA and MSB the block stayed all off at 85 of 85 corners on the schematic and on the extracted netlist (``make no-startup``: 1483.8 to 1814.4 mV from vcm, 45.1 to 48.9 uA of supply); a scratch ``signoff run --only faults`` caught the fault no_startup, which removes them, by the startup row at 85 of 85 corners. In the CI run of commit dd92a01 the startup row is met at all 85 corners, 7.83 mV at worst at fs_2v97_125_rchigh, and no_startup is caught at 85 of 85 corners (1483.8 to 1814.3 mV). tests/startup.test holds the bench's window, ramp-end and rail limits and its all-zero refusal, and startup-6.1 shows the all-off block reported, not refused. The 300 mV refusal of the dc and diffloop testbenches is tested just past its limit, on both sides, by the unit tests benches-5.1, 5.2, 5.7 and 5.8)
    * - DR3
      - If ``nunsize emit`` wrote the sizes on every netlist build, a fault build would restore Cc and the sink width, and cc_halved and m2_width_third would never be planted.
      - Breaks the faults check.
      - ``nunsize emit`` is a designer command that writes the committed schematic. ``make netlist`` runs xschem only, and every fault build uses it. CI runs ``nunsize emit -check`` against a fresh plan.
      - sign-off faults check, emit check in CI
-     - covered (``make netlist`` runs xschem only, and every fault build runs it. ``make test``, which CI runs, runs ``nunsize emit -check`` against a fresh plan, and emit-3.x of the unit tests show it naming each changed size. In the CI run of commit 8968cab the faults check caught cc_halved, m2_width_third and cmfb_inverted on their own builds. The fault outputs_shorted is not built)
+     - covered (``make netlist`` runs xschem only, and every fault build runs it. ``make test``, which CI runs, runs ``nunsize emit -check`` against a fresh plan, and emit-3.x of the unit tests show it naming each changed size. In the CI run of commit dd92a01 the faults check caught cc_halved, m2_width_third, cmfb_inverted and no_startup on their own builds. The fault outputs_shorted is not built)
    * - DR4
      - The phase-margin rule left out the first-stage node capacitance C1 and the drift of Rz. With a second-stage device over 200 um wide, p2 falls to about 1.25 GBW (about 54 deg at tt). At fs_2v97_125_rclow the zero moves into the right half-plane (about 50 deg).
      - Breaks the pm row.
@@ -65,7 +65,7 @@ Findings
      - Breaks the CI budget.
      - The full datasheet runs in ``make datasheet`` with the corner files that nunsize builds. CI runs ``nunsize verify`` at the typical corner only, and the README records the measured CI time.
      - measured CI time
-     - open (the CI run of commit 8968cab took 1665 s on 2 cores, of which ``signoff run`` took 1057 s, measured without the CACE datasheet and ``nunsize verify``, which are not built)
+     - open (the CI run of commit dd92a01 took 1650 s on 2 cores, of which ``signoff run`` took 1013 s, measured without the CACE datasheet and ``nunsize verify``, which are not built)
    * - DR9
      - GBW was sized by gm1/(2 pi Cc) but is measured at the 0 dB crossing, which lies near 0.88 of it when p2 is 1.6 GBW. A block sized to the formula reads about 17.6 MHz at ss_2v97_125_rchigh.
      - Erodes margin, and breaks the gbw row if sized to the formula.

@@ -223,20 +223,20 @@ CI calls `.ci/run`, which checks that every tool is present, installs tcllib and
 
 ## CI time
 
-CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit b670a65 with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-26.
+CI has 2 cores and 60 minutes. The times below come from one run: `.ci/run` on a clean clone of commit dd92a01 with an empty home folder, pinned to 2 cores of an 8-core machine, on 2026-12-26. It ended with `SIGNOFF PASS fdota: 5 passed; not applicable: lock, lef, rebuilt, goals` and 352 unit tests passed, 0 failed.
 
 | Step | Wall time |
 |---|---|
-| whole `.ci/run` | 1596 s |
-| `make char` (10 tables, target under 60 s) | 35 s |
-| `make plan` (target under 5 s) | 28.6 s |
-| `signoff run` | 1002 s |
-| checks of `signoff run`, as it prints them | spec 498 s, faults 504 s, pex 4 s, drc 5 s, lvs 1 s |
-| `make layout-check` | 38 s |
-| `make relation-check` | 27 s |
-| `make rzsweep` | 47 s |
+| whole `.ci/run` | 1650 s |
+| `make char` (10 tables, target under 60 s) | 38 s |
+| `make plan` (target under 5 s) | 32.5 s |
+| `signoff run` | 1013 s |
+| checks of `signoff run`, as it prints them | spec 574 s, faults 438 s, pex 4 s, drc 6 s, lvs 2 s |
+| `make layout-check` | 31 s |
+| `make relation-check` | 25 s |
+| `make rzsweep` | 37 s |
 
-The CI run of commit 8968cab, whose tb_cmstep walked to each kick's peak point by point, took 1665 s, with `signoff run` at 1057 s (spec 558 s, faults 499 s).
+The startup testbench and the fault no_startup came with that commit. The CI run of commit b670a65, without them, took 1596 s, with `signoff run` at 1002 s (spec 498 s, faults 504 s); the CI run of commit 8968cab, whose tb_cmstep walked to each kick's peak point by point, took 1665 s, with `signoff run` at 1057 s (spec 558 s, faults 499 s). The faults check of dd92a01 took less time than that of b670a65 although it holds one fault more; the cause was not traced, and the runs of one deck vary by up to 60 % on this machine (see the CPU table below).
 
 Every testbench runs at all 85 corners on the extracted netlist, so the CPU time of one run is a figure of the testbench. The table gives the CPU seconds of one run at tt_3v30_27, on the decks that `signoff run` wrote in the CI run of commit b670a65, with the sign-off run's ngspice settings, pinned to one core, median of five scratch runs. "Before" is the same testbench on the decks of commit 1e57451.
 
