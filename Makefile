@@ -190,7 +190,7 @@ no-startup:
 	for netlist in schematic extracted; do \
 		[ $$status -eq 0 ] || break; \
 		option=$$([ $$netlist = schematic ] && echo --schematic); \
-		signoff sim signoff/fdota.toml startup $$option -j $$(nproc) --out ../$$netlist --corner "$$corners" \
+		signoff sim signoff/fdota.toml startup $$option --samples 0 -j $$(nproc) --out ../$$netlist --corner "$$corners" \
 			> ../$$netlist.log 2>&1 || true; \
 		for corner in $$(echo $$corners | tr , ' '); do \
 			line=$$(awk -v corner=$$corner -v netlist=$$netlist '$$2 == "=" { value[$$1] = $$3 } \

@@ -138,7 +138,7 @@ Findings
      - Breaks cm_step and startup in about one part in eight.
      - Raise the CMFB transconductance about threefold and enlarge the mirror references and copies that set the balance. The plan predicts the sigma of the common-mode error, and rows of the sign-off configuration hold it over 30 samples.
      - common-mode error over 30 samples, plan prediction, cm_step and startup rows
-     - open (left to the start-up issue: the CMFB and the mirrors are as before, and no row or prediction holds the common mode over mismatch yet. The cm_step row is judged on nominal devices only)
+     - open (the CMFB and the mirrors are as before, and no row or prediction holds the common mode over mismatch. The start-up issue built a re-sized CMFB, but it is not in the project: on every re-sized block that the plan chose, the slew relation read more than 5 % above tb_step on the schematic, and ``make relation-check`` failed. In scratch runs of ``signoff sim signoff/fdota.toml dc --samples 30`` on the extracted netlist of commit 0e56b5a, 3 of 30 samples at tt_3v30_27 and 8 of 30 at fs_2v97_125_rchigh lay past 20 mV. The cm_step and startup rows are judged on nominal devices only)
    * - DR21
      - The plan's slew relation read high: 11.52 V/us predicted at fs_2v97_m40_rchigh where the step testbench measured 9.989 V/us after extraction. The tail node's capacitance makes the rising edge 13 to 18 % slower than the falling one, and for another load the relation read 9 to 20 % high on the schematic.
      - Breaks the slew row.

@@ -253,7 +253,7 @@ The decks of dc, diffloop, cmloop and step did not change between the two, so th
 
 tb_startup was timed in the same way, in user and system seconds with the `.spiceinit` that signoff writes, on the deck and extracted netlist that `signoff sim signoff/fdota.toml startup` wrote on commit a831c5b. tb_cmstep, timed beside it on that commit, gave 4.00 s. tb_startup costs about half of tb_cmstep because its 30 us run takes steps of up to 50 ns.
 
-The whole table is projected from these figures as follows. The testbenches not built are taken at the cost of the nearest built one: noise and rejection at 2.43 s like diffloop, and swing at 2.12 s like step, with offset as 30 samples of dc at typical; startup is taken at its measured 2.22 s. The nine that run at every corner then cost about 22.1 s of CPU a corner, 1,880 s over 85 corners, and offset adds 50 s, so the spec check would take about 965 s on 2 cores. The three faults of the CI run of commit b670a65 took 504 s; no_startup reruns tb_startup at 85 corners on its own build, 293 s wall on 2 cores in a scratch `signoff run --only faults` on commit a831c5b; and the fifth, outputs_shorted, needs only LVS. With the 594 s of the other steps (the unit tests take most of it), the whole CI run would take about 2,360 s, 39 minutes, before the mismatch samples that the start-up issue adds: inside the 45-minute budget.
+The whole table is projected from these figures as follows. The testbenches not built are taken at the cost of the nearest built one: noise and rejection at 2.43 s like diffloop, and swing at 2.12 s like step, with offset as 30 samples of dc at typical; startup is taken at its measured 2.22 s. The nine that run at every corner then cost about 22.1 s of CPU a corner, 1,880 s over 85 corners, and offset adds 50 s, so the spec check would take about 965 s on 2 cores. The three faults of the CI run of commit b670a65 took 504 s; no_startup reruns tb_startup at 85 corners on its own build, 293 s wall on 2 cores in a scratch `signoff run --only faults` on commit a831c5b; and the fifth, outputs_shorted, needs only LVS. With the 594 s of the other steps (the unit tests take most of it), the whole CI run would take about 2,360 s, 39 minutes, without the mismatch samples of the rows that DR20 asks for, which are not built: inside the 45-minute budget.
 
 `make plan` misses its target of 5 s, because loading the ten tables and searching about 490 candidates take most of its time (listed as the miss plan-11.1). `make char`, `make plan`, `make signoff`, `make layout-check`, `make relation-check` and `make rzsweep` print their wall time and exit status on their last line, so every CI log records them.
 
