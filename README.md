@@ -22,7 +22,7 @@ fdota is a two-stage fully differential Miller op-amp with resistive-sense conti
 | vss | supply | ground, and the only net that taps the substrate |
 | inp, inn | input | differential input |
 | outp, outn | output | differential output, 2 pF load each |
-| vcm | input | output common-mode reference, vdd/2 from the testbench |
+| vcm | input | output common-mode reference at vdd/2, from a source of at most 1 kohm such as a buffer (the testbenches use an ideal source) |
 | ibias | input | reference current from the testbench |
 | cmsense | output | CMFB sense node |
 | cmin | input | input of the CMFB error amplifier |
